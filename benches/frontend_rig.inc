@@ -1,0 +1,70 @@
+* ==============================================================================
+* frontend_rig.inc  loop-free front end with its phases and loads
+* ==============================================================================
+* The comparator loads x as in the converter; y comes from the bench sources
+* ypos/yneg, so no loop closes.
+
+.include ../circuits/bias.spice
+.include ../circuits/phases.spice
+.include ../circuits/level_up.spice
+.include ../circuits/level_down.spice
+.include ../circuits/sensor_drive.spice
+.include ../circuits/ota_fc.spice
+.include ../circuits/cmfb_sc.spice
+.include ../circuits/charge_amp.spice
+.include ../circuits/cds.spice
+.include ../circuits/comparator.spice
+.include sg13g2_stdcell.spice
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 vddd=1.2
+.param vs=1.5 csensor=1p cpar=2p
+.param tramp=5u trelease=10u period=1u
+
+* ------------------------------------------------------------------ supplies
+vdda   vdda_src 0 pwl(0 0 {tramp} {vdd})
+rvdda  vdda_src VDDA 0.5
+vddd   vddd_src 0 pwl(0 0 {tramp} {vddd})
+rvddd  vddd_src VDDD 0.5
+ibias  VDDA IBIAS pwl(0 0 {tramp} 10u)
+rbias  VDDA IBIAS 10meg
+
+* ------------------------------------------------------------------ clock and reset
+vclk   clk_src 0 pulse(0 {vddd} {tramp+0.5u} 1n 1n {period/2-1n} {period})
+rclk   clk_src CLK 100
+vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})
+rrstn  rstn_src RST_N 100
+
+* ------------------------------------------------------------------ stimulus and sensor
+vvs    vs_src 0 pwl(0 0 {tramp} {vs})
+rvs    vs_src VS 50
+cplus  SDRV SP {csensor+cdiff/2}
+cminus SDRV SN {csensor-cdiff/2}
+cparp  SP 0 {cpar}
+cparn  SN 0 {cpar}
+
+* ------------------------------------------------------------------ blocks
+xbias   VDDA 0 IBIAS VCM IBCA IBCDS IBCMP IBINT IBDAC                bias
+xphases VDDD 0 CLK RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL    phases
+xlu_rst VDDD VDDA 0 RSTL  RST  RSTB                                  level_up
+xlu_clp VDDD VDDA 0 CLPL  CLP  CLPB                                  level_up
+xlu_stm VDDD VDDA 0 STML  STM  STMB                                  level_up
+xlu_smp VDDD VDDA 0 SMPL  SMP  SMPB                                  level_up
+xlu_hld VDDD VDDA 0 HLDL  HLD  HLDB                                  level_up
+xlu_ini VDDD VDDA 0 INITL INIT INITB                                 level_up
+xld     VDDA VDDD 0 DEC   DECL                                       level_down
+xdrive  VDDA 0 VS SDRV SP SN CLP CLPB STM STMB                       sensor_drive
+xca     VDDA 0 SP SN CAP CAN VCM IBCA RST RSTB SMP SMPB HLD HLDB     charge_amp
+xcds    VDDA 0 CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB    cds
+xcmp    VDDA 0 XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
+
+* ------------------------------------------------------------------ loads
+* The integrator's own bias sinks, DAC sink and the BITS input stand as the
+* converter has them.
+ribint  VDDA IBINT 200k
+ribdac  VDDA IBDAC 2meg
+xbits   bits_load BITS VDDD 0 sg13g2_inv_1

@@ -1,0 +1,83 @@
+letra-sense function: whole converter, 100 cycles at the bench sensor
+* ==============================================================================
+* function.sp  whole converter at the bench sensor
+* ==============================================================================
+
+.include ../circuits/letra.spice
+.include ../circuits/bias.spice
+.include ../circuits/phases.spice
+.include ../circuits/level_up.spice
+.include ../circuits/level_down.spice
+.include ../circuits/sensor_drive.spice
+.include ../circuits/ota_fc.spice
+.include ../circuits/cmfb_sc.spice
+.include ../circuits/charge_amp.spice
+.include ../circuits/cds.spice
+.include ../circuits/comparator.spice
+.include ../circuits/dac.spice
+.include ../circuits/integrator.spice
+.include sg13g2_stdcell.spice
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 vddd=1.2
+.param vs=1.5 cdiff=50f csensor=1p cpar=2p
+.param tramp=5u trelease=10u period=1u cycles=100
+.param tstop={trelease+cycles*period}
+
+* ------------------------------------------------------------------ supplies
+* Both supplies ramp over 5 us; RST_N stays low another 5 us.
+vdda   vdda_src 0 pwl(0 0 {tramp} {vdd})
+rvdda  vdda_src VDDA 0.5
+vddd   vddd_src 0 pwl(0 0 {tramp} {vddd})
+rvddd  vddd_src VDDD 0.5
+ibias  VDDA IBIAS pwl(0 0 {tramp} 10u)
+rbias  VDDA IBIAS 10meg
+
+* ------------------------------------------------------------------ clock and reset
+vclk   clk_src 0 pulse(0 {vddd} {tramp+0.5u} 1n 1n {period/2-1n} {period})
+rclk   clk_src CLK 100
+vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})
+rrstn  rstn_src RST_N 100
+
+* ------------------------------------------------------------------ stimulus and sensor
+vvs    vs_src 0 pwl(0 0 {tramp} {vs})
+rvs    vs_src VS 50
+cplus  SDRV SP {csensor+cdiff/2}
+cminus SDRV SN {csensor-cdiff/2}
+cparp  SP 0 {cpar}
+cparn  SN 0 {cpar}
+
+* ------------------------------------------------------------------ converter and loads
+xdut   VDDA 0 VDDD CLK RST_N IBIAS VS SDRV SP SN AOUTP AOUTN BITS letra
+cloadp AOUTP 0 1p
+cloadn AOUTN 0 1p
+xbits  bits_load BITS VDDD 0 sg13g2_inv_1
+
+.tran 2n {tstop}
+.meas tran idda avg i(vdda) from={tstop-64*period} to={tstop}
+.meas tran iddd avg i(vddd) from={tstop-64*period} to={tstop}
+.meas tran idd_ma param='(10u-idda-iddd)*1e3'
+.meas tran vs_v      param='vs'
+.meas tran release_s param='trelease'
+.meas tran period_s  param='period'
+.meas tran stop_s    param='tstop'
+.meas tran cdiff_f   param='cdiff'
+
+.control
+save v(AOUTP) v(AOUTN) v(CLK) i(vdda) i(vddd)
+run
+let cf = (@c.xdut.xca.xcfp1.c1[capacitance] + @c.xdut.xca.xcfp2.c1[capacitance] + @c.xdut.xca.xcfn1.c1[capacitance] + @c.xdut.xca.xcfn2.c1[capacitance]) / 2
+echo "cf_f $&cf" > function.txt
+echo "vs_v $&vs_v" >> function.txt
+echo "release_s $&release_s" >> function.txt
+echo "period_s $&period_s" >> function.txt
+echo "stop_s $&stop_s" >> function.txt
+echo "cdiff_f $&cdiff_f" >> function.txt
+wrdata function.dat v(AOUTP)-v(AOUTN)
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* ==============================================================================
+* letra.spice  letra-sense converter top level
+* ==============================================================================
+
+.subckt letra VDDA VSS VDDD CLK RST_N IBIAS VS SDRV SP SN AOUTP AOUTN BITS
+
+* reference and bias currents
+xbias   VDDA VSS IBIAS VCM IBCA IBCDS IBCMP IBINT IBDAC           bias
+
+* phase generator at VDDD
+xphases VDDD VSS CLK RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL phases
+
+* one shifter for each distinct pair of edges
+xlu_rst VDDD VDDA VSS RSTL  RST  RSTB                             level_up
+xlu_clp VDDD VDDA VSS CLPL  CLP  CLPB                             level_up
+xlu_stm VDDD VDDA VSS STML  STM  STMB                             level_up
+xlu_smp VDDD VDDA VSS SMPL  SMP  SMPB                             level_up
+xlu_hld VDDD VDDA VSS HLDL  HLD  HLDB                             level_up
+xlu_ini VDDD VDDA VSS INITL INIT INITB                            level_up
+xld     VDDA VDDD VSS DEC   DECL                                  level_down
+
+* front end
+xdrive  VDDA VSS VS SDRV SP SN CLP CLPB STM STMB                  sensor_drive
+xca     VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB SMP SMPB HLD HLDB charge_amp
+xcds    VDDA VSS CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB cds
+
+* delta modulator
+xcmp    VDDA VSS XP XN AOUTP AOUTN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
+xdac    VDDA VSS AOUTP AOUTN DEC DECB INIT INITB IBDAC CMT         dac
+xint    VDDA VSS AOUTP AOUTN VCM CMT INIT INITB IBINT              integrator
+
+.ends letra

@@ -1,0 +1,59 @@
+===================
+letra-sense review
+===================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the specification.
+Each finding below is a failing case, its severity, the fix taken into the design and the bench, test or run of
+this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The lattice sweep orbit is 64 cycles. Steps of +Δ+δ and −Δ+δ with δ = Δ/32 rotate by 33/64 of a 2Δ loop,
+       so a 32-cycle average errs by up to Δ/32 (0.52 fF) and breaks the nonlinearity row.
+     - breaks nonlinearity
+     - The level is averaged over the last 64 cycles after lock. The sweep is a unit of the DAC's own array.
+     - function bench (last 64 of 100 cycles); dac bench ``sweep_error_pct``
+   * - R2
+     - DAC switches in triode let the steering nodes follow AOUT. Each toggle moves 2 to 5 fF × 150 mV between
+       AOUTP and AOUTN, 200 to 500 MΩ across the integrator.
+     - breaks nonlinearity
+     - Fixed-bias cascodes between the steering pairs and AOUT. All charge moved onto AOUT is budgeted together at
+       4 GΩ differential or more.
+     - dac bench ``step_match_pct`` and ``leak_gohm``
+   * - R3
+     - At power-up only the 0.25 µA DAC tail moves the integrator common mode, about 180 cycles to reach VCM.
+     - breaks the function
+     - AOUTP and AOUTN are precharged to VCM while RST_N is low, and the SC CMFB refresh runs in reset.
+     - function bench ``startup_cycles`` (supply ramp, RST_N release); int_loop bench
+   * - R4
+     - Averaging windows began before lock, up to −25 % in sensitivity.
+     - breaks nonlinearity and sensitivity
+     - The measurement code refuses a window that begins before lock.
+     - ``test_function_refuses_window_before_lock`` and ``test_locked_average_refuses_window_before_lock``
+   * - R5
+     - The simulation budget allowed too few transitions a cycle for ten shifted phases and a delay chain.
+     - breaks CI
+     - Whole-loop runs only in the function bench; one shared delay chain; one shifter for each distinct pair
+       of edges; at most 400 MOS and 100 transitions a cycle.
+     - CPU per cycle recorded in the simulation-cost note
+   * - R6
+     - The offset budget missed √2 on the Ccm pair and a preamp floor of 1.4 to 1.6 mV.
+     - degrades offset margin
+     - The preamp offset is stored on the comparator input caps while x is tracked.
+     - offset row (10 samples); ``make mc`` (30 samples)
+   * - R7
+     - τ ≤ 50 ns does not follow from fu ≥ 40 MHz at β = 0.064 with the OTA input capacitance included.
+     - degrades settling margin
+     - ota_fc is sized for fu of at least 50 MHz into 2 pF at slow_cold.
+     - ca_loop bench; frontend sensitivity at slow_cold

@@ -1,0 +1,146 @@
+# ==============================================================================
+# post.py  figures of the converter benches from their run files
+# ==============================================================================
+# Run after a deck in its run folder ($SIGNOFF_DIR); prints "name = value"
+# lines and exits non-zero on any measurement that cannot be made.
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from letra import measure
+from letra.measure import MeasureError
+
+STEPS_TO_LOCK = 2
+LEVEL_CYCLES = 64
+
+
+def read_values(path):
+    """Key-value lines of a deck's text file; a repeated 'point' key collects rows."""
+    values, points = {}, []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not numbers or not all(np.isfinite(numbers)):
+            raise MeasureError(f"{path}:{number}: no finite value in '{line.strip()}'")
+        if words[0] == "point":
+            points.append(numbers)
+        elif len(numbers) == 1:
+            values[words[0]] = numbers[0]
+        else:
+            raise MeasureError(f"{path}:{number}: one value expected in '{line.strip()}'")
+    return values, points
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"missing {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def ideal_mv_per_ff(values):
+    """Vs/Cf with Cf as the simulator has it, in mV per fF."""
+    vs, cf = need(values, "vs_v", "cf_f")
+    if cf <= 0 or vs <= 0:
+        raise MeasureError("Vs and Cf must be positive")
+    return vs * 1e3 / (cf * 1e15)
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def function(folder):
+    values, _ = read_values(folder / "function.txt")
+    release, period, stop, cdiff = need(values, "release_s", "period_s", "stop_s", "cdiff_f")
+    time, (level,) = measure.read_wrdata(folder / "function.dat", 1)
+    cycles = int(round((stop - release) / period))
+    samples = measure.cycle_samples(time, level, release + period, period, cycles)
+    final = measure.time_average(time, level, stop - LEVEL_CYCLES * period, stop)
+    step = float(np.median(np.abs(np.diff(samples[-LEVEL_CYCLES:]))))
+    if step <= 0:
+        raise MeasureError("the level does not step in the last cycles")
+    startup = measure.startup_cycles(samples, final, STEPS_TO_LOCK * step)
+    level_v = measure.locked_average(time, level, period, release + (startup + 1) * period, stop, LEVEL_CYCLES)
+    sensitivity = ideal_mv_per_ff(values)
+    return {"level_mv": level_v * 1e3, "level_ff": level_v * 1e3 / sensitivity,
+            "sensitivity_mv_ff": level_v * 1e3 / (cdiff * 1e15), "ideal_mv_ff": sensitivity,
+            "step_mv": step * 1e3, "startup_cycles": startup}
+
+
+def frontend(folder):
+    values, points = read_values(folder / "frontend.txt")
+    if len(points) != 5 or any(len(point) != 2 for point in points):
+        raise MeasureError("five points of (C+ - C-, x) expected")
+    cdiff = np.array([point[0] for point in points]) * 1e15
+    x_mv = np.array([point[1] for point in points]) * 1e3
+    slope, intercept, nonlinearity = measure.best_fit(cdiff, x_mv)
+    ideal = ideal_mv_per_ff(values)
+    return {"sensitivity_mv_ff": slope, "ideal_mv_ff": ideal, "offset_mv": intercept,
+            "sensitivity_error_pct": measure.relative_error_pct(slope, ideal), "nonlinearity_pct": nonlinearity}
+
+
+def parasitic(folder):
+    _, points = read_values(folder / "parasitic.txt")
+    slopes = {}
+    for cpar in sorted({point[0] for point in points if len(point) == 3}):
+        pair = sorted((point[1], point[2]) for point in points if len(point) == 3 and point[0] == cpar)
+        if len(pair) != 2 or pair[0][0] == pair[1][0]:
+            raise MeasureError(f"two sensor values expected at {cpar:g} F")
+        slopes[cpar] = (pair[1][1] - pair[0][1]) / (pair[1][0] - pair[0][0])
+    if len(slopes) != 2 or len(points) != 4:
+        raise MeasureError("two parasitic values of two points each expected")
+    low, high = (slopes[key] for key in sorted(slopes))
+    change = measure.relative_error_pct(high, low)
+    return {"sensitivity_2p_mv_ff": low * 1e-12, "sensitivity_5p_mv_ff": high * 1e-12,
+            "sensitivity_change_pct": abs(change)}
+
+
+def offset(folder):
+    values, _ = read_values(folder / "offset.txt")
+    release, period, stop = need(values, "release_s", "period_s", "stop_s")
+    time, (ydiff, decision, clock) = measure.read_wrdata(folder / "offset.dat", 3)
+    threshold = 0.5 * float(np.max(clock))
+    strobes = measure.crossings(time, clock, threshold, False)
+    strobes = strobes[(strobes > release + 2 * period) & (strobes < stop - 0.5 * period)]
+    if strobes.size < 10:
+        raise MeasureError("fewer than ten strobes inside the ramp")
+    ramp = measure.sample_at(time, ydiff, strobes)
+    decisions = measure.sample_at(time, decision, strobes + 0.3 * period)
+    trip = measure.trip_point(ramp, decisions, 0.5)
+    return {"trip_mv": trip * 1e3, "offset_ff": trip * 1e3 / ideal_mv_per_ff(values)}
+
+
+BENCHES = {"function": function, "frontend": frontend, "parasitic": parasitic, "offset": offset}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m letra.post {{{'|'.join(BENCHES)}}} (in the run folder or with SIGNOFF_DIR)",
+              file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

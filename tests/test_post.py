@@ -1,0 +1,145 @@
+# ==============================================================================
+# test_post.py  bench figures from synthetic run files
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from letra import post
+from letra.measure import MeasureError
+
+PERIOD = 1e-6
+RELEASE = 10e-6
+
+
+def write_function(folder, level_mv, lock_cycles, cycles=100, cf=0.5e-12):
+    """A tracking triangle: slews 25 mV a cycle from zero, then toggles +-12.5 mV around level."""
+    stop = RELEASE + cycles * PERIOD
+    (folder / "function.txt").write_text(
+        f"cf_f {cf}\nvs_v 1.5\nrelease_s {RELEASE}\nperiod_s {PERIOD}\nstop_s {stop}\ncdiff_f 50e-15\n")
+    time = np.linspace(0, stop, int(stop / 10e-9) + 1)
+    cycle = np.floor((time - RELEASE) / PERIOD)
+    phase = (time - RELEASE) / PERIOD - cycle
+    slewing = np.clip(cycle, 0, None) * level_mv / lock_cycles
+    toggling = level_mv + 12.5 * np.where(cycle % 2 == 0, 2 * phase - 1, 1 - 2 * phase)
+    level = np.where(time < RELEASE, 0.0, np.where(cycle < lock_cycles, slewing, toggling)) * 1e-3
+    np.savetxt(folder / "function.dat", np.column_stack([time, level]))
+
+
+def test_function_level_and_startup(tmp_path):
+    write_function(tmp_path, 150.0, 6)
+    figures = post.function(tmp_path)
+    assert figures["level_mv"] == pytest.approx(150.0, abs=0.2)
+    assert figures["level_ff"] == pytest.approx(50.0, abs=0.1)
+    assert figures["sensitivity_mv_ff"] == pytest.approx(3.0, abs=0.01)
+    # within two steps (50 mV) of 150 mV from the third or fourth sample on
+    assert figures["startup_cycles"] in (3, 4)
+
+
+def test_function_reads_cf_as_simulated(tmp_path):
+    write_function(tmp_path, 150.0, 6, cf=0.55e-12)
+    assert post.function(tmp_path)["level_ff"] == pytest.approx(55.0, abs=0.1)
+
+
+def test_function_refuses_window_before_lock(tmp_path):
+    write_function(tmp_path, 150.0, 60)
+    with pytest.raises(MeasureError):
+        post.function(tmp_path)
+
+
+def test_function_negative_level(tmp_path):
+    write_function(tmp_path, -100.0, 4)
+    assert post.function(tmp_path)["level_ff"] == pytest.approx(-100.0 / 3, abs=0.1)
+
+
+def test_function_missing_key(tmp_path):
+    write_function(tmp_path, 150.0, 6)
+    (tmp_path / "function.txt").write_text("cf_f 0.5e-12\nvs_v 1.5\n")
+    with pytest.raises(MeasureError):
+        post.function(tmp_path)
+
+
+def frontend_text(slope_v_per_f, bump=0.0, cf=0.5e-12):
+    rows = [f"point {c:g} {slope_v_per_f * c + (bump if c == 0 else 0.0):.9g}" for c in (-50e-15, -25e-15, 0, 25e-15, 50e-15)]
+    return "\n".join(rows + [f"cf_f {cf}", "vs_v 1.5"]) + "\n"
+
+
+def test_frontend_sensitivity_error_and_nonlinearity(tmp_path):
+    (tmp_path / "frontend.txt").write_text(frontend_text(3.15e12, bump=1.5e-3))
+    figures = post.frontend(tmp_path)
+    assert figures["sensitivity_error_pct"] == pytest.approx(5.0, abs=1e-6)
+    # a 1.5 mV bump at the centre of a 315 mV span leaves 1.2 mV after the fit
+    assert figures["nonlinearity_pct"] == pytest.approx(100 * 1.2 / 315, rel=1e-6)
+
+
+def test_frontend_inverted_sign_is_an_error_of_minus_200(tmp_path):
+    (tmp_path / "frontend.txt").write_text(frontend_text(-3e12))
+    assert post.frontend(tmp_path)["sensitivity_error_pct"] == pytest.approx(-200.0)
+
+
+def test_frontend_refuses_garbled(tmp_path):
+    (tmp_path / "frontend.txt").write_text(frontend_text(3e12).replace("point 0 ", "point 0 x"))
+    with pytest.raises(MeasureError):
+        post.frontend(tmp_path)
+    (tmp_path / "frontend.txt").write_text("\n".join(frontend_text(3e12).splitlines()[1:]))
+    with pytest.raises(MeasureError):
+        post.frontend(tmp_path)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_parasitic_change_in_both_orders(tmp_path, order):
+    rows = ["point 2e-12 -50e-15 -0.150", "point 2e-12 50e-15 0.150",
+            "point 5e-12 -50e-15 -0.1485", "point 5e-12 50e-15 0.1485"]
+    (tmp_path / "parasitic.txt").write_text("\n".join(rows[index] for index in order) + "\n")
+    figures = post.parasitic(tmp_path)
+    assert figures["sensitivity_2p_mv_ff"] == pytest.approx(3.0)
+    assert figures["sensitivity_change_pct"] == pytest.approx(1.0)
+
+
+def test_parasitic_rise_reads_as_magnitude(tmp_path):
+    rows = ["point 2e-12 -50e-15 -0.150", "point 2e-12 50e-15 0.150",
+            "point 5e-12 -50e-15 -0.153", "point 5e-12 50e-15 0.153"]
+    (tmp_path / "parasitic.txt").write_text("\n".join(rows) + "\n")
+    assert post.parasitic(tmp_path)["sensitivity_change_pct"] == pytest.approx(2.0)
+
+
+def test_parasitic_refuses_missing_point(tmp_path):
+    rows = ["point 2e-12 -50e-15 -0.150", "point 2e-12 50e-15 0.150", "point 5e-12 50e-15 0.1485"]
+    (tmp_path / "parasitic.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        post.parasitic(tmp_path)
+
+
+def write_offset(folder, trip_mv, falling=True):
+    stop = RELEASE + 33 * PERIOD
+    (folder / "offset.txt").write_text(f"cf_f 0.5e-12\nvs_v 1.5\nrelease_s {RELEASE}\nperiod_s {PERIOD}\nstop_s {stop}\n")
+    time = np.linspace(0, stop, int(stop / 5e-9) + 1)
+    ramp0, ramp1 = RELEASE + 2 * PERIOD, RELEASE + 32 * PERIOD
+    ydiff = np.interp(time, [0, ramp0, ramp1, stop], [-15e-3, -15e-3, 15e-3, 15e-3])
+    clock = np.where(((time - 5.5e-6) % PERIOD) < PERIOD / 2, 1.2, 0.0)
+    # the decision is taken at each falling clock edge and held for a cycle
+    strobe = time - ((time - 5.5e-6 - PERIOD / 2) % PERIOD)
+    held = np.interp(strobe, time, ydiff) < trip_mv * 1e-3
+    decision = (held if falling else ~held).astype(float)
+    np.savetxt(folder / "offset.dat", np.column_stack([time, ydiff, time, decision, time, clock]))
+
+
+@pytest.mark.parametrize("trip_mv", [3.2, -6.7])
+@pytest.mark.parametrize("falling", [True, False])
+def test_offset_trip_point(tmp_path, trip_mv, falling):
+    write_offset(tmp_path, trip_mv, falling)
+    figures = post.offset(tmp_path)
+    assert figures["trip_mv"] == pytest.approx(trip_mv, abs=0.5)
+    assert figures["offset_ff"] == pytest.approx(trip_mv / 3, abs=0.17)
+
+
+def test_offset_refuses_no_trip(tmp_path):
+    write_offset(tmp_path, 40.0)
+    with pytest.raises(MeasureError):
+        post.offset(tmp_path)
+
+
+def test_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "function"]) == 1
+    assert post.main(["post", "nobench"]) == 2

@@ -16,7 +16,7 @@ sim:
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER) --out build/sim-$(CORNER) > build/sim-$(CORNER).log 2>&1 \
 	    || { tail -20 build/sim-$(CORNER).log; exit 1; }
-	@grep -E "^\s*(level_mv|level_ff|sensitivity_mv_ff|ideal_mv_ff|startup_cycles|idd_ma)\s*=" build/sim-$(CORNER).log
+	@$(PYTHON) -m letra.record sim build/sim-$(CORNER).log level_mv level_ff sensitivity_mv_ff ideal_mv_ff
 
 # ------------------------------------------------------------------ tests
 test: pytest signoff
@@ -41,7 +41,7 @@ mc:
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out build/mc > build/mc.log 2>&1 \
 	    || { tail -20 build/mc.log; exit 1; }
-	$(PYTHON) -m letra.record mc build/mc.log doc/mc.rst
+	$(PYTHON) -m letra.record mc build/mc/spec/values.csv doc/mc.rst
 
 clean:
 	rm -rf build spec

@@ -18,14 +18,15 @@ cyn    YN 0 20p
 .meas tran vs_v param='vs'
 
 .control
-* Six cycles after the release, x is read just before the CLK rise at 16.5 us.
+* Six cycles after the release, x is read just before the CLK rise at 9.5 us.
 save XP XN
 echo "" > frontend.txt
 foreach cd -50e-15 -25e-15 0 25e-15 50e-15
   alterparam cdiff = $cd
   reset
-  tran 2n 16.6u
-  meas tran x_v find v(XP,XN) at=16.499u
+  tran 20n 9.6u uic
+  let xdiff = v(XP) - v(XN)
+  meas tran x_v find xdiff at=9.499u
   echo "point $cd $&x_v" >> frontend.txt
 end
 let cf = (@c.xca.xcfp1.c1[capacitance] + @c.xca.xcfp2.c1[capacitance] + @c.xca.xcfn1.c1[capacitance] + @c.xca.xcfn2.c1[capacitance]) / 2

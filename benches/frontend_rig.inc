@@ -23,13 +23,15 @@
 
 .param vdd=3.3 vddd=1.2
 .param vs=1.5 csensor=1p cpar=2p
-.param tramp=5u trelease=10u period=1u
+.param tramp=2u trelease=3u period=1u
 
 * ------------------------------------------------------------------ supplies
 vdda   vdda_src 0 pwl(0 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
+cdeca  VDDA 0 1n
 vddd   vddd_src 0 pwl(0 0 {tramp} {vddd})
 rvddd  vddd_src VDDD 0.5
+cdecd  VDDD 0 1n
 ibias  VDDA IBIAS pwl(0 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 

@@ -32,8 +32,10 @@ letra-sense function: whole converter, 100 cycles at the bench sensor
 * Both supplies ramp over 5 us; RST_N stays low another 5 us.
 vdda   vdda_src 0 pwl(0 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
+cdeca  VDDA 0 1n
 vddd   vddd_src 0 pwl(0 0 {tramp} {vddd})
 rvddd  vddd_src VDDD 0.5
+cdecd  VDDD 0 1n
 ibias  VDDA IBIAS pwl(0 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 
@@ -57,7 +59,7 @@ cloadp AOUTP 0 1p
 cloadn AOUTN 0 1p
 xbits  bits_load BITS VDDD 0 sg13g2_inv_1
 
-.tran 2n {tstop}
+.tran 20n {tstop} uic
 .meas tran idda avg i(vdda) from={tstop-64*period} to={tstop}
 .meas tran iddd avg i(vddd) from={tstop-64*period} to={tstop}
 .meas tran idd_ma param='(10u-idda-iddd)*1e3'

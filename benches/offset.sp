@@ -5,9 +5,9 @@ letra-sense offset: comparator trip point against x at 0 fF
 
 .include frontend_rig.inc
 
-.param cdiff=0 yspan=30m
-.param tramp0={trelease+2*period} tramp1={trelease+32*period}
-.param tstop={trelease+33*period}
+.param cdiff=0 yspan=20m
+.param tramp0={trelease+2*period} tramp1={trelease+22*period}
+.param tstop={trelease+23*period}
 
 * y ramps by 1 mV a cycle through the integrator's capacitance
 vyp    yp_src 0 pwl(0 0 {tramp} {1.1-yspan/4} {tramp0} {1.1-yspan/4} {tramp1} {1.1+yspan/4})
@@ -17,7 +17,7 @@ vyn    yn_src 0 pwl(0 0 {tramp} {1.1+yspan/4} {tramp0} {1.1+yspan/4} {tramp1} {1
 ryn    yn_src YN 1k
 cyn    YN 0 20p
 
-.tran 2n {tstop}
+.tran 20n {tstop} uic
 .meas tran vs_v      param='vs'
 .meas tran release_s param='trelease'
 .meas tran period_s  param='period'

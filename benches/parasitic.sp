@@ -18,7 +18,7 @@ cyn    YN 0 20p
 .meas tran vs_v param='vs'
 
 .control
-* Six cycles after the release, x is read just before the CLK rise at 16.5 us.
+* Six cycles after the release, x is read just before the CLK rise at 9.5 us.
 save XP XN
 echo "" > parasitic.txt
 foreach cp 2e-12 5e-12
@@ -26,8 +26,9 @@ foreach cp 2e-12 5e-12
     alterparam cpar = $cp
     alterparam cdiff = $cd
     reset
-    tran 2n 16.6u
-    meas tran x_v find v(XP,XN) at=16.499u
+    tran 20n 9.6u uic
+    let xdiff = v(XP) - v(XN)
+    meas tran x_v find xdiff at=9.499u
     echo "point $cp $cd $&x_v" >> parasitic.txt
   end
 end

@@ -57,3 +57,30 @@ this project that covers it.
      - degrades settling margin
      - ota_fc is sized for fu of at least 50 MHz into 2 pF at slow_cold.
      - ca_loop bench; frontend sensitivity at slow_cold
+
+2. Second review
+================
+
+A second reading of the plan against the specification gave the case below. It was checked with the shortest
+simulation that shows it, the whole front end at slow_cold at 2 and 5 pF per input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Ccm is a fixed cap_cmim and does not track the sensor. At slow_cold the MIM caps are 10 % high, so Ccm is
+       1.1 pF against a 1 pF sensor, and the input common mode steps by Vs·(Cs − Ccm)/Ctotal in phase B (−33 mV
+       at 2 pF and −20 mV at 5 pF per input, simulated). The sensitivity moves by −ΔVcm/Vs, so the change from
+       2 to 5 pF reaches 0.91 % against the 1 % row, and the term takes about 2 % of the ±5 % sensitivity row at
+       both cap corners.
+     - degrades margin on the parasitic row
+     - None yet. Regulating the OTA1 input common mode through the CDRV step needs a CDRV level outside
+       VSS to VS at cap bcs (a 1.67 V step from a 1.5 V stimulus), so the fix needs a larger Ccm and a regulated
+       CDRV low level. The item is open in signoff/pending.
+     - parasitic row at slow_cold; frontend sensitivity row at every corner

@@ -1,0 +1,208 @@
+phases  phase generator, level shifters and BITS register
+* ==============================================================================
+* phases.sp  phase gaps and BITS after a supply ramp
+* ==============================================================================
+
+.include ../circuits/phases.spice
+.include ../circuits/level_up.spice
+.include ../circuits/level_down.spice
+.include sg13g2_stdcell.spice
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=3.3 vddd=1.2
+.options method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* supplies, clock and reset
+* ------------------------------------------------------------------------------
+
+vdda   vdda_src 0    pwl(0 0 5u {vdd})
+rdda   vdda_src vdda 0.5
+vddd   vddd_src 0    pwl(0 0 5u {vddd})
+rddd   vddd_src vddd 0.5
+
+* CLK rises at 0.25 us plus whole microseconds
+vclk   clk_src  0    pulse(0 {vddd} 0.25u 1n 1n 499n 1u)
+rclk   clk_src  clk  100
+vrst   rst_src  0    pwl(0 0 10u 0 10.001u {vddd})
+rrst   rst_src  rst_n 100
+
+* Decisions 1 1 0 1 1 0 from 9.8 us on, each set 50 ns after CLK falls. The
+* first arrives while reset is asserted and must not reach BITS.
+vdec   dec_src  0    pwl(0 0 9.80u 0 9.801u {vdd} 11.80u {vdd} 11.801u 0 12.80u 0 12.801u {vdd}
++                        14.80u {vdd} 14.801u 0)
+rdec   dec_src  dec  1k
+
+* ------------------------------------------------------------------------------
+* device under test
+* ------------------------------------------------------------------------------
+
+xphases vddd 0 clk rst_n decl bits rstl clpl stml smpl hldl initl phases
+xlu_rst vddd vdda 0 rstl  rst  rstb  level_up
+xlu_clp vddd vdda 0 clpl  clp  clpb  level_up
+xlu_stm vddd vdda 0 stml  stm  stmb  level_up
+xlu_smp vddd vdda 0 smpl  smp  smpb  level_up
+xlu_hld vddd vdda 0 hldl  hld  hldb  level_up
+xlu_ini vddd vdda 0 initl init initb level_up
+xld     vdda vddd 0 dec   decl       level_down
+
+* ------------------------------------------------------------------------------
+* loads
+* ------------------------------------------------------------------------------
+
+* 0.3 pF of switch gates on every level-shifted phase
+xl1  rst   0 cap_cmim w=14.14u l=14.14u
+xl2  rstb  0 cap_cmim w=14.14u l=14.14u
+xl3  clp   0 cap_cmim w=14.14u l=14.14u
+xl4  clpb  0 cap_cmim w=14.14u l=14.14u
+xl5  stm   0 cap_cmim w=14.14u l=14.14u
+xl6  stmb  0 cap_cmim w=14.14u l=14.14u
+xl7  smp   0 cap_cmim w=14.14u l=14.14u
+xl8  smpb  0 cap_cmim w=14.14u l=14.14u
+xl9  hld   0 cap_cmim w=14.14u l=14.14u
+xl10 hldb  0 cap_cmim w=14.14u l=14.14u
+xl11 init  0 cap_cmim w=14.14u l=14.14u
+xl12 initb 0 cap_cmim w=14.14u l=14.14u
+
+* BITS into one kit gate
+xlbits bits_load bits vddd 0 sg13g2_inv_1
+
+.save v(vdda) v(vddd) v(bits) v(rst) v(rstb) v(clp) v(clpb) v(stm) v(stmb)
++     v(smp) v(smpb) v(hld) v(hldb) v(init) v(dec) v(decl)
+.tran 20n 15.5u
+
+* ------------------------------------------------------------------------------
+* measurements
+* ------------------------------------------------------------------------------
+
+.control
+run
+let vh = v(vdda)[length(v(vdda)) - 1] / 2
+let vl = v(vddd)[length(v(vddd)) - 1] / 2
+
+* ordered gaps over four cycles after reset
+let sep_min = 1
+let gap_a12 = 1
+let gap_a23 = 1
+let gap_b12 = 1
+let gap_b23 = 1
+let k = 0
+while k < 4
+  let ta = 11.2e-6 + k * 1e-6
+  let tb = ta + 0.5e-6
+
+  meas tran smp_f  when v(smp)=$&vh  fall=1 td=$&ta
+  meas tran smpb_r when v(smpb)=$&vh rise=1 td=$&ta
+  meas tran stm_f  when v(stm)=$&vh  fall=1 td=$&ta
+  meas tran stmb_r when v(stmb)=$&vh rise=1 td=$&ta
+  meas tran rst_r  when v(rst)=$&vh  rise=1 td=$&ta
+  meas tran rstb_f when v(rstb)=$&vh fall=1 td=$&ta
+  meas tran clp_r  when v(clp)=$&vh  rise=1 td=$&ta
+  meas tran clpb_f when v(clpb)=$&vh fall=1 td=$&ta
+  meas tran hld_r  when v(hld)=$&vh  rise=1 td=$&ta
+  meas tran hldb_f when v(hldb)=$&vh fall=1 td=$&ta
+
+  meas tran rst_f  when v(rst)=$&vh  fall=1 td=$&tb
+  meas tran rstb_r when v(rstb)=$&vh rise=1 td=$&tb
+  meas tran hld_f  when v(hld)=$&vh  fall=1 td=$&tb
+  meas tran hldb_r when v(hldb)=$&vh rise=1 td=$&tb
+  meas tran clp_f  when v(clp)=$&vh  fall=1 td=$&tb
+  meas tran clpb_r when v(clpb)=$&vh rise=1 td=$&tb
+  meas tran stm_r  when v(stm)=$&vh  rise=1 td=$&tb
+  meas tran stmb_f when v(stmb)=$&vh fall=1 td=$&tb
+  meas tran smp_r  when v(smp)=$&vh  rise=1 td=$&tb
+  meas tran smpb_f when v(smpb)=$&vh fall=1 td=$&tb
+
+  * times relative to the cycle, to keep the precision of the substitutions below
+  foreach name smp_f smpb_r stm_f stmb_r rst_r rstb_f clp_r clpb_f hld_r hldb_f
+    let $name = $name - ta
+  end
+  foreach name rst_f rstb_r hld_f hldb_r clp_f clpb_r stm_r stmb_f smp_r smpb_f
+    let $name = $name - ta
+  end
+
+  * an event ends at its last crossing and begins at its first
+  compose set values $&smp_f $&smpb_r
+  let a1_end = vecmax(set)
+  compose set values $&stm_f $&stmb_r
+  let a2_begin = vecmin(set)
+  let a2_end = vecmax(set)
+  compose set values $&rst_r $&rstb_f $&clp_r $&clpb_f $&hld_r $&hldb_f
+  let a3_begin = vecmin(set)
+  compose set values $&rst_f $&rstb_r $&hld_f $&hldb_r
+  let b1_end = vecmax(set)
+  compose set values $&clp_f $&clpb_r
+  let b2_begin = vecmin(set)
+  let b2_end = vecmax(set)
+  compose set values $&stm_r $&stmb_f $&smp_r $&smpb_f
+  let b3_begin = vecmin(set)
+  compose set values $&hld_r $&hldb_f
+  let hld_begin = vecmin(set)
+  compose set values $&smp_r $&smpb_f
+  let smp_begin = vecmin(set)
+
+  * worst so far
+  let gap = a2_begin - a1_end
+  compose set values $&gap_a12 $&gap
+  let gap_a12 = vecmin(set)
+  let gap = a3_begin - a2_end
+  compose set values $&gap_a23 $&gap
+  let gap_a23 = vecmin(set)
+  let gap = b2_begin - b1_end
+  compose set values $&gap_b12 $&gap
+  let gap_b12 = vecmin(set)
+  let gap = b3_begin - b2_end
+  compose set values $&gap_b23 $&gap
+  let gap_b23 = vecmin(set)
+  let gap = hld_begin - a1_end
+  let gap_b = smp_begin - b1_end
+  compose set values $&sep_min $&gap $&gap_b
+  let sep_min = vecmin(set)
+  let k = k + 1
+end
+compose set values $&gap_a12 $&gap_a23 $&gap_b12 $&gap_b23
+let gap_min = vecmin(set)
+
+let gap_min_ns     = gap_min * 1e9
+let gap_a12_ns     = gap_a12 * 1e9
+let gap_a23_ns     = gap_a23 * 1e9
+let gap_b12_ns     = gap_b12 * 1e9
+let gap_b23_ns     = gap_b23 * 1e9
+let smp_hld_gap_ns = sep_min * 1e9
+print gap_min_ns smp_hld_gap_ns gap_a12_ns gap_a23_ns gap_b12_ns gap_b23_ns
+
+* BITS one cycle after each decision, and held at 0 in reset
+meas tran bits0 find v(bits) at=10.45u
+meas tran bits1 find v(bits) at=11.45u
+meas tran bits2 find v(bits) at=12.45u
+meas tran bits3 find v(bits) at=13.45u
+meas tran bits4 find v(bits) at=14.45u
+meas tran bits5 find v(bits) at=15.45u
+compose bits_seen values $&bits0 $&bits1 $&bits2 $&bits3 $&bits4 $&bits5
+let bits_seen = bits_seen gt vl
+compose bits_want values 0 1 0 1 1 0
+let bits_ok = vecmin(bits_seen eq bits_want)
+print bits_ok
+
+* decision through level_down
+meas tran dec_r  when v(dec)=$&vh  rise=1 td=12.7u
+meas tran decl_r when v(decl)=$&vl rise=1 td=12.7u
+meas tran dec_f  when v(dec)=$&vh  fall=1 td=11.7u
+meas tran decl_f when v(decl)=$&vl fall=1 td=11.7u
+let decl_delay_ns = (decl_r - dec_r) * 1e9
+let decl_fall_ns = (decl_f - dec_f) * 1e9
+compose set values $&decl_delay_ns $&decl_fall_ns
+let decl_delay_ns = vecmax(set)
+print decl_delay_ns
+
+* INIT released by the synchronised reset
+meas tran init_fall when v(init)=$&vh fall=1
+let init_release_us = init_fall * 1e6
+print init_release_us
+.endc
+
+.end

@@ -1,0 +1,40 @@
+* ==============================================================================
+* cmfb_sc.spice  switched-capacitor common-mode feedback
+* ==============================================================================
+
+.subckt cmfb_sc VSS OUTP OUTN CMC VCM CMREF SMP HLD
+
+* ------------------------------------------------------------------------------
+* Sensing caps from the outputs to CMC
+* ------------------------------------------------------------------------------
+
+xccp   CMC  OUTP cap_cmim w=11.5u l=11.5u
+xccn   CMC  OUTN cap_cmim w=11.5u l=11.5u
+
+* ------------------------------------------------------------------------------
+* Switched caps, charged to VCM - CMREF while SMP is high,
+* bottom plates on the output side
+* ------------------------------------------------------------------------------
+
+xcsp   SBP  SWP  cap_cmim w=8.1u l=8.1u
+xcsn   SBN  SWN  cap_cmim w=8.1u l=8.1u
+
+* refresh
+xs1    SWP  SMP  VCM   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xs2    SBP  SMP  CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xs3    SWN  SMP  VCM   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xs4    SBN  SMP  CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* transfer onto the loop
+xs5    SWP  HLD  OUTP  VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xs6    SBP  HLD  CMC   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xs7    SWN  HLD  OUTN  VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xs8    SBN  HLD  CMC   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* ------------------------------------------------------------------------------
+* Wire estimate
+* ------------------------------------------------------------------------------
+
+cwcmc  CMC  VSS  3f
+
+.ends cmfb_sc

@@ -1,0 +1,94 @@
+# ==============================================================================
+# record.py  bench summaries from signoff sim logs into doc tables
+# ==============================================================================
+
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from letra.measure import MeasureError
+
+SUMMARY = re.compile(r"^(\w[\w-]*) (\w+)((?: [^:]*)?): (.*)$")
+NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
+FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
+
+
+def summaries(log):
+    """(bench, corner, extra) -> {figure: (least, greatest)} from the summary lines of a signoff sim log."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = SUMMARY.match(line)
+        if not match or match[1] == "row":
+            continue
+        figures = {name: (float(low), float(high or low)) for name, low, high in FIGURE.findall(match[4])}
+        if not figures:
+            raise MeasureError(f"{log}: no figure in '{line.strip()}'")
+        found[(match[1], match[2], match[3].strip())] = figures
+    if not found:
+        raise MeasureError(f"{log}: no bench summary line")
+    return found
+
+
+def sim(log, names):
+    for (bench, corner, extra), figures in summaries(log).items():
+        for name in names:
+            if name not in figures:
+                raise MeasureError(f"{bench} {corner}: no figure {name}")
+            low, high = figures[name]
+            print(f"{bench} {corner} {extra}".rstrip() + f": {name} = {low:.5g}" + (f"..{high:.5g}" if high != low else ""))
+
+
+def samples(values_csv, row):
+    """Every value of one row from a signoff values.csv."""
+    numbers = []
+    for line in Path(values_csv).read_text().splitlines()[1:]:
+        words = line.split(",")
+        if words and words[0] == row:
+            numbers.append(float(words[2]))
+    if len(numbers) < 2:
+        raise MeasureError(f"{values_csv}: fewer than two values of {row}")
+    return numbers
+
+
+def write_corners(log, out):
+    rows = ["Bench and corner", "Figure", "Value"]
+    lines = [".. Written by python3 -m letra.record corners from a signoff sim log (make corners).", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - " + "\n     - ".join(rows)]
+    for (bench, corner, extra), figures in sorted(summaries(log).items()):
+        for name, (low, high) in figures.items():
+            value = f"{low:.5g}" + (f" to {high:.5g}" if high != low else "")
+            lines.append(f"   * - {bench} {corner} {extra}".rstrip() + f"\n     - {name}\n     - {value}")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def write_mc(values_csv, out, row="offset"):
+    numbers = samples(values_csv, row)
+    mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
+    lines = [".. Written by python3 -m letra.record mc from a signoff values.csv (make mc).", "",
+             f"{len(numbers)} mismatch samples of the {row} row at tt, schematic: mean {mean:.3g} fF, sigma {sigma:.3g} fF,",
+             f"mean - 3 sigma {mean - 3 * sigma:.3g} fF, mean + 3 sigma {mean + 3 * sigma:.3g} fF.", "",
+             "Samples in fF: " + ", ".join(f"{number:.3g}" for number in numbers) + "."]
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    try:
+        if len(argv) >= 3 and argv[1] == "sim":
+            sim(argv[2], argv[3:])
+        elif len(argv) == 4 and argv[1] == "corners":
+            write_corners(argv[2], argv[3])
+        elif len(argv) == 4 and argv[1] == "mc":
+            write_mc(argv[2], argv[3])
+        else:
+            print("usage: python3 -m letra.record sim LOG NAME... | corners LOG OUT | mc VALUES_CSV OUT", file=sys.stderr)
+            return 2
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"record: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

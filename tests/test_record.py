@@ -1,0 +1,50 @@
+# ==============================================================================
+# test_record.py  sim-log and values.csv readers
+# ==============================================================================
+
+import pytest
+
+from letra import record
+from letra.measure import MeasureError
+
+LOG = """int_loop tt: f_unity=4581, pm_cm_deg=87.478, unity_hz=4581
+offset tt mismatch: offset_ff=-1.5..2.25(sigma 1.1), trip_mv=-4.5..6.75(sigma 3.3)
+row integrator_cm_stability, met on the schematic: 87.4781 deg (at least 45) at tt
+Not a sign-off. Schematic of integrator; runs in build/spec
+"""
+
+
+def test_summaries_single_and_range(tmp_path):
+    path = tmp_path / "sim.log"
+    path.write_text(LOG)
+    found = record.summaries(path)
+    assert found[("int_loop", "tt", "")]["pm_cm_deg"] == (87.478, 87.478)
+    assert found[("offset", "tt", "mismatch")]["offset_ff"] == (-1.5, 2.25)
+    assert ("row", "integrator_cm_stability,", "") not in found
+
+
+def test_summaries_refuse_empty_and_figureless(tmp_path):
+    path = tmp_path / "sim.log"
+    path.write_text("Not a sign-off.\n")
+    with pytest.raises(MeasureError):
+        record.summaries(path)
+    path.write_text("function tt: 1 of 1 runs failed\n")
+    with pytest.raises(MeasureError):
+        record.summaries(path)
+
+
+def test_mc_statistics(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\noffset,tt 2,3.0,fF,schematic\n"
+                      "other,tt,9.0,fF,schematic\n")
+    out = tmp_path / "mc.rst"
+    record.write_mc(values, out)
+    text = out.read_text()
+    assert "mean 2 fF" in text and "sigma 1.41 fF" in text and "mean + 3 sigma 6.24 fF" in text
+
+
+def test_mc_needs_two_samples(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\n")
+    with pytest.raises(MeasureError):
+        record.samples(values, "offset")

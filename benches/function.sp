@@ -63,11 +63,11 @@ xbits  bits_load BITS VDDD 0 sg13g2_inv_1
 .meas tran idda avg i(vdda) from={tstop-64*period} to={tstop}
 .meas tran iddd avg i(vddd) from={tstop-64*period} to={tstop}
 .meas tran idd_ma param='(10u-idda-iddd)*1e3'
-.meas tran vs_v      param='vs'
-.meas tran release_s param='trelease'
-.meas tran period_s  param='period'
-.meas tran stop_s    param='tstop'
-.meas tran cdiff_f   param='cdiff'
+.csparam vs_v={vs}
+.csparam release_s={trelease}
+.csparam period_s={period}
+.csparam stop_s={tstop}
+.csparam cdiff_f={cdiff}
 
 .control
 save v(AOUTP) v(AOUTN) v(CLK) i(vdda) i(vddd)

@@ -18,10 +18,10 @@ ryn    yn_src YN 1k
 cyn    YN 0 20p
 
 .tran 20n {tstop} uic
-.meas tran vs_v      param='vs'
-.meas tran release_s param='trelease'
-.meas tran period_s  param='period'
-.meas tran stop_s    param='tstop'
+.csparam vs_v={vs}
+.csparam release_s={trelease}
+.csparam period_s={period}
+.csparam stop_s={tstop}
 
 .control
 save YP YN DEC VDDA CLK

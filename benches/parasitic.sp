@@ -15,7 +15,7 @@ vyn    yn_src 0 pwl(0 0 {tramp} 1.1)
 ryn    yn_src YN 1k
 cyn    YN 0 20p
 
-.meas tran vs_v param='vs'
+.csparam vs_v={vs}
 
 .control
 * Six cycles after the release, x is read just before the CLK rise at 9.5 us.

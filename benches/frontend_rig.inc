@@ -26,13 +26,14 @@
 .param tramp=2u trelease=3u period=1u
 
 * ------------------------------------------------------------------ supplies
-vdda   vdda_src 0 pwl(0 0 {tramp} {vdd})
+* VDDD first, then VDDA and VS, so the shifters never see a floating input
+vdda   vdda_src 0 pwl(0 0 0.5u 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
 cdeca  VDDA 0 1n
-vddd   vddd_src 0 pwl(0 0 {tramp} {vddd})
+vddd   vddd_src 0 pwl(0 0 0.5u {vddd})
 rvddd  vddd_src VDDD 0.5
 cdecd  VDDD 0 1n
-ibias  VDDA IBIAS pwl(0 0 {tramp} 10u)
+ibias  VDDA IBIAS pwl(0 0 0.5u 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 
 * ------------------------------------------------------------------ clock and reset
@@ -42,7 +43,7 @@ vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})
 rrstn  rstn_src RST_N 100
 
 * ------------------------------------------------------------------ stimulus and sensor
-vvs    vs_src 0 pwl(0 0 {tramp} {vs})
+vvs    vs_src 0 pwl(0 0 0.5u 0 {tramp} {vs})
 rvs    vs_src VS 50
 cplus  SDRV SP {csensor+cdiff/2}
 cminus SDRV SN {csensor-cdiff/2}

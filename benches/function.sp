@@ -29,14 +29,15 @@ letra-sense function: whole converter, 100 cycles at the bench sensor
 .param tstop={trelease+cycles*period}
 
 * ------------------------------------------------------------------ supplies
-* Both supplies ramp over 5 us; RST_N stays low another 5 us.
-vdda   vdda_src 0 pwl(0 0 {tramp} {vdd})
+* VDDD comes up in the first microsecond, then VDDA and VS by 5 us, so the shifters
+* never see a floating input; RST_N stays low another 5 us.
+vdda   vdda_src 0 pwl(0 0 1u 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
 cdeca  VDDA 0 1n
-vddd   vddd_src 0 pwl(0 0 {tramp} {vddd})
+vddd   vddd_src 0 pwl(0 0 1u {vddd})
 rvddd  vddd_src VDDD 0.5
 cdecd  VDDD 0 1n
-ibias  VDDA IBIAS pwl(0 0 {tramp} 10u)
+ibias  VDDA IBIAS pwl(0 0 1u 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 
 * ------------------------------------------------------------------ clock and reset
@@ -46,7 +47,7 @@ vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})
 rrstn  rstn_src RST_N 100
 
 * ------------------------------------------------------------------ stimulus and sensor
-vvs    vs_src 0 pwl(0 0 {tramp} {vs})
+vvs    vs_src 0 pwl(0 0 1u 0 {tramp} {vs})
 rvs    vs_src VS 50
 cplus  SDRV SP {csensor+cdiff/2}
 cminus SDRV SN {csensor-cdiff/2}

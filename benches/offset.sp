@@ -5,15 +5,15 @@ letra-sense offset: comparator trip point against x at 0 fF
 
 .include frontend_rig.inc
 
-.param cdiff=0 yspan=20m
+.param cdiff=0 yspan=30m
 .param tramp0={trelease+2*period} tramp1={trelease+22*period}
 .param tstop={trelease+23*period}
 
-* y ramps by 1 mV a cycle through the integrator's capacitance
-vyp    yp_src 0 pwl(0 0 {tramp} {1.1-yspan/4} {tramp0} {1.1-yspan/4} {tramp1} {1.1+yspan/4})
+* y ramps by 1.5 mV a cycle through the integrator's capacitance
+vyp    yp_src 0 pwl(0 0 0.5u 0 {tramp} {1.1-yspan/4} {tramp0} {1.1-yspan/4} {tramp1} {1.1+yspan/4})
 ryp    yp_src YP 1k
 cyp    YP 0 20p
-vyn    yn_src 0 pwl(0 0 {tramp} {1.1+yspan/4} {tramp0} {1.1+yspan/4} {tramp1} {1.1-yspan/4})
+vyn    yn_src 0 pwl(0 0 0.5u 0 {tramp} {1.1+yspan/4} {tramp0} {1.1+yspan/4} {tramp1} {1.1-yspan/4})
 ryn    yn_src YN 1k
 cyn    YN 0 20p
 

@@ -8,10 +8,10 @@ letra-sense parasitic: sensitivity at 2 and 5 pF per input
 .param cdiff=0
 
 * y held at zero through the integrator's capacitance
-vyp    yp_src 0 pwl(0 0 {tramp} 1.1)
+vyp    yp_src 0 pwl(0 0 0.5u 0 {tramp} 1.1)
 ryp    yp_src YP 1k
 cyp    YP 0 20p
-vyn    yn_src 0 pwl(0 0 {tramp} 1.1)
+vyn    yn_src 0 pwl(0 0 0.5u 0 {tramp} 1.1)
 ryn    yn_src YN 1k
 cyn    YN 0 20p
 

@@ -1,0 +1,138 @@
+=============================
+letra-sense design failures
+=============================
+
+Each failure met while the first cut was built is kept here with its cause and fix. The figures come from hand
+runs of the benches named, on the schematic, unless a section says otherwise.
+
+1. Analog blocks
+================
+
+1.1 OTA gain and bandwidth short in the first cut
+-------------------------------------------------
+
+The first ota_fc gave 63 dB and 44 MHz into 2 pF (dev_frontend_ota.sp, tt). The 60 µm hv PMOS pair ran at a
+gm/Id of only about 10, and the NMOS side set the output resistance: sinks at L = 1 µm had a gds of 15 µS and
+cascodes at L = 0.5 µm a gm/gds of 38. The pair was widened to 120 µm with a 140 µA tail, the sinks were drawn at
+L = 2 µm and the cascodes at L = 1 µm. The OTA now gives 74.3 dB and 62.5 MHz at tt, 75.9 dB and 69.4 MHz at
+slow_cold and 69.9 dB and 52.5 MHz at fast_hot.
+
+1.2 Stimulus ahead of the analog supply
+---------------------------------------
+
+With VS at 1.5 V while VDDA still ramped, the drain-to-well junctions of the PMOS switches in sensor_drive were
+forward biased and drew 3.4 mA at the start of the ramp (dev_frontend.sp). VS must never rise ahead of VDDA. The
+benches ramp VS with VDDA, and the port table says so.
+
+1.3 VCM output resistance too high
+----------------------------------
+
+The first VCM buffer (a 20/1 µm PMOS pair on a 20 µA tail) gave 10.5 kΩ, since a unity-gain buffer's output
+resistance is the reciprocal of its pair's gm. A 40/0.5 µm pair in weak inversion on a 30 µA tail brings it to
+4.4 to 5.8 kΩ over the corners (bias.sp).
+
+1.4 Level shifter latch too strong
+----------------------------------
+
+With latch PMOS of 0.7/0.4 µm or 1/0.5 µm, the pull-down NMOS, with only 1.08 V of gate drive, could not flip the
+latch against 3.6 V at ss, and at ff the delay grew to 6 to 11 ns (dev_phases_shifter.sp). The latch PMOS is now
+0.5/1 µm with 3 µm pull-downs, for a delay of 0.69 to 2.98 ns over eleven supply, process and temperature
+combinations.
+
+1.5 Kit delay cells too short for the phase gaps
+------------------------------------------------
+
+The kit's sg13g2_dlygate4sd3_1 gives 0.34 ns at tt and 0.32 ns at fast_hot, so a 3 ns gap needs nine of them, or
+144 MOS for two gaps and many transitions a cycle. Each gap is now an rppd and cap_cmim section between two kit
+inverters. Its spread is wider (2.7 to 4.9 ns from fast_hot to slow_cold, phases.sp), and 2 ns holds at every
+corner and crossing run.
+
+1.6 Comparator latch decided against its input
+----------------------------------------------
+
+The SR latch and the done gates hung directly on the StrongARM outputs, and their load depended on the held state,
+with an inverted PMOS channel on one side only. That unbalanced the StrongARM by more than its 7 mV input, so RESET
+always won (dev_loop_cmp.sp). Two equal inverters are now the only load of the StrongARM, with a NAND SR latch and
+NAND done logic behind them. The comparator decides 1 mV within 1.4 ns at tt and 1.8 ns at slow_cold.
+
+1.7 DAC array drain lifted during the supply ramp
+-------------------------------------------------
+
+The long-channel NMOS array had a floating drain during INIT, and its channel charge lifted the drain to 7.6 V as
+CMT came up. It then took about 2 µs to come down after INIT (dev_loop.sp). The INIT dump path now runs through a
+cascode on each side, so the array drains stay at their working level.
+
+1.8 NMOS half of the DAC started late
+-------------------------------------
+
+With a 2 µA CMFB tail, the 1 µA CMT diode needed about 20 µs to charge some 30 pF of array gates, so the first steps
+were halved and the common mode rose 40 mV (dev_loop.sp). The tail is now 10 µA, the NMOS units are 2 × 50 µm, and
+the CMT diode is drawn at L = 10 µm, so the NMOS to PMOS current ratio stays within −6 % and +2 % over the corners.
+
+1.9 CMT followed the level by a step
+------------------------------------
+
+The nonlinearity of the CMFB pair moved CMT by about 1 mV a step, so the NMOS current differed by about 2.5 %
+between up and down cycles. A 500 kΩ rppd now filters the array gates (about 7.5 µs), bypassed by an NMOS during
+INIT to keep start-up fast. The CM loop phase margin fell from 89° to 83°.
+
+1.10 Idle cascode sources leaked across the integrator
+------------------------------------------------------
+
+An idle cascode's source node decayed through the cascode for the whole cycle, and with L = 0.5 µm drain-induced
+barrier lowering made that current depend on AOUT, about 1.6 GΩ across the integrator (dac.sp). The cascodes are
+now 0.5/1.5 µm, and the sweep cascode 0.5/48 µm at the same current density. Clamping the idle nodes to the cascode
+gate was tried and dropped, because it pulled the bias nodes hundreds of mV off during INIT.
+
+2. Benches and the simulator
+============================
+
+2.1 Operating point at zero supply
+----------------------------------
+
+The operating point of a whole-circuit deck at zero supply fails, and ngspice silently falls back to a transient
+one. The transient decks start with `uic` from all nodes at zero, with the supplies ramping from zero, which is the
+same state without the fallback.
+
+2.2 Time step too small on the supply node
+------------------------------------------
+
+The function and frontend decks stopped with "timestep too small, trouble with node vdda" at an edge during the
+supply ramp or just after the reset release, at 2.68 µs, 3.006 µs or 10.507 µs depending on the output step.
+The same runs passed with a 5 ns maximum step, with a tighter truncation tolerance, or with a 1 TΩ shunt on every
+node. The benches now feed VDDA and VDDD through 0.5 Ω with 1 nF of decoupling, as a board would.
+
+2.3 The output step caps the time step
+--------------------------------------
+
+With `.tran 1n`, ngspice never takes a step larger than 1 ns, so phases.sp took 1,350 points a µs and 127 s of
+CPU. The benches give a 20 ns output step, and the truncation error still refines every edge. The gaps came out
+the same and the run took 47 to 76 s.
+
+2.4 Default relative tolerance stops the phase bench
+----------------------------------------------------
+
+With the default reltol, phases.sp stopped with "timestep too small" on node vdda at 11.25 µs, even with 100 pF of
+supply decoupling. Gear integration with reltol = 1e-4, set for every bench in the sign-off configuration, runs
+it cleanly.
+
+2.5 Loops closed inside blocks
+------------------------------
+
+Every loop of the front end closes inside charge_amp or cds, so no wire can be cut from a deck. ca_loop.sp and
+cds_loop.sp use Blackman's impedance relation, T = Z0/Z − 1, with the return ratio killed by capacitors on the
+inner nodes, and give each switched-capacitor node a DC servo through a 1 GH choke that keeps its charge balance.
+The reset-phase operating point then did not converge, and `.nodeset` on the known bias points fixed it.
+
+2.6 Integrator-loop operating point at the corners
+--------------------------------------------------
+
+In int_loop.sp, gmin and source stepping failed at tt and slow_cold, and the transient fallback returned a false
+state with 12 µA into AOUT. The deck sets a 1 TΩ shunt on every node and gmin = 1e-15, and the operating point
+then converges at every corner.
+
+2.7 Control-section measures
+----------------------------
+
+A `meas` on `v(a,b)` after `reset` finds no vector, and the results of a netlist `.meas` are not vectors in the
+control section. The decks measure a `let` vector, and pass parameters to the control section with `.csparam`.

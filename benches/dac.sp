@@ -31,7 +31,7 @@ ridac  IBDACS IBDAC 1k
 * The hold sources follow the common mode of AOUTP and AOUTN, so they carry
 * only differential charge and the integrator keeps its own CM loop. The
 * comparator sees x = y, as it does in lock.
-vyh    YH 0 pwl(0 0 12.55u 0 12.56u 0.15 20.55u 0.15 20.56u -0.15 28.55u -0.15 28.56u 0)
+vyh    YH 0 pwl(0 0 20.55u 0 20.56u 0.15 28.55u 0.15 28.56u -0.15 36.55u -0.15 36.56u 0)
 bhp    AOUTPB 0 v={(v(AOUTP)+v(AOUTN))/2+v(YH)/2}
 bhn    AOUTNB 0 v={(v(AOUTP)+v(AOUTN))/2-v(YH)/2}
 vmp    AOUTPS AOUTPB 0
@@ -49,17 +49,21 @@ cxn    XN 0 0.5p
 * Phases and DEC, 1 ns edges through 100 ohm
 * ==============================================================================
 
-* DEC runs two cycles up, two down from 4.5 us, 5 ns after the strobe
 vsmp   SMPS   0 pulse(0 {vdd} 509n 1n 1n 493n 1u)
 vsmpb  SMPBS  0 pulse({vdd} 0 509n 1n 1n 493n 1u)
 vstm   STMS   0 pulse(0 {vdd} 509n 1n 1n 496n 1u)
 vstmb  STMBS  0 pulse({vdd} 0 509n 1n 1n 496n 1u)
 vhld   HLDS   0 pulse(0 {vdd} 9n 1n 1n 493n 1u)
 vhldb  HLDBS  0 pulse({vdd} 0 9n 1n 1n 493n 1u)
-vinit  INITS  0 pwl(0 0 1u {vdd} 4.45u {vdd} 4.451u 0)
-vinitb INITBS 0 pwl(0 0 4.45u 0 4.451u {vdd})
+
+* INIT is held 5 us past the supply ramp, as RST_N is at the top level
+vinit  INITS  0 pwl(0 0 1u {vdd} 6.45u {vdd} 6.451u 0)
+vinitb INITBS 0 pwl(0 0 6.45u 0 6.451u {vdd})
+
+* DEC runs two cycles up, two down from 4.5 us, 5 ns after the strobe
 vdec   DECS   0 pulse(0 {vdd} 4.508u 1n 1n 1.999u 4u)
 vdecb  DECBS  0 pulse({vdd} 0 4.508u 1n 1n 1.999u 4u)
+
 rsmp   SMPS   SMP   100
 rsmpb  SMPBS  SMPB  100
 rstm   STMS   STM   100
@@ -86,71 +90,72 @@ cdecbq DECBQ 0 20f
 * ==============================================================================
 
 .save i(vmp) i(vmn)
-.tran 1n 36.51u
+.tran 1n 44.51u
 
 * ------------------------------------------------------------------------------
 * Charge per cycle into AOUTP and AOUTN
 * ------------------------------------------------------------------------------
 
 * Cycles come in pairs, the first after a DEC edge and the second without one.
-* At each y a down pair, an up pair and a down pair are taken, and the two down
-* pairs are averaged to cancel a slow drift of the NMOS array current.
+* At each y a down pair, an up pair and a down pair are taken, so up and down
+* cycles have the same mean time. The first segment starts 8 us after INIT,
+* once the CM loop has settled from the release.
 
 * y = 0
-.meas tran qp_a1_0 integ i(vmp) from=6.507u to=7.507u
-.meas tran qn_a1_0 integ i(vmn) from=6.507u to=7.507u
-.meas tran qp_a2_0 integ i(vmp) from=7.507u to=8.507u
-.meas tran qn_a2_0 integ i(vmn) from=7.507u to=8.507u
-.meas tran qp_u1_0 integ i(vmp) from=8.507u to=9.507u
-.meas tran qn_u1_0 integ i(vmn) from=8.507u to=9.507u
-.meas tran qp_u2_0 integ i(vmp) from=9.507u to=10.507u
-.meas tran qn_u2_0 integ i(vmn) from=9.507u to=10.507u
-.meas tran qp_b1_0 integ i(vmp) from=10.507u to=11.507u
-.meas tran qn_b1_0 integ i(vmn) from=10.507u to=11.507u
-.meas tran qp_b2_0 integ i(vmp) from=11.507u to=12.507u
-.meas tran qn_b2_0 integ i(vmn) from=11.507u to=12.507u
+.meas tran qp_a1_0 integ i(vmp) from=14.507u to=15.507u
+.meas tran qn_a1_0 integ i(vmn) from=14.507u to=15.507u
+.meas tran qp_a2_0 integ i(vmp) from=15.507u to=16.507u
+.meas tran qn_a2_0 integ i(vmn) from=15.507u to=16.507u
+.meas tran qp_u1_0 integ i(vmp) from=16.507u to=17.507u
+.meas tran qn_u1_0 integ i(vmn) from=16.507u to=17.507u
+.meas tran qp_u2_0 integ i(vmp) from=17.507u to=18.507u
+.meas tran qn_u2_0 integ i(vmn) from=17.507u to=18.507u
+.meas tran qp_b1_0 integ i(vmp) from=18.507u to=19.507u
+.meas tran qn_b1_0 integ i(vmn) from=18.507u to=19.507u
+.meas tran qp_b2_0 integ i(vmp) from=19.507u to=20.507u
+.meas tran qn_b2_0 integ i(vmn) from=19.507u to=20.507u
 
 * y = +150 mV
-.meas tran qp_a1_p integ i(vmp) from=14.507u to=15.507u
-.meas tran qn_a1_p integ i(vmn) from=14.507u to=15.507u
-.meas tran qp_a2_p integ i(vmp) from=15.507u to=16.507u
-.meas tran qn_a2_p integ i(vmn) from=15.507u to=16.507u
-.meas tran qp_u1_p integ i(vmp) from=16.507u to=17.507u
-.meas tran qn_u1_p integ i(vmn) from=16.507u to=17.507u
-.meas tran qp_u2_p integ i(vmp) from=17.507u to=18.507u
-.meas tran qn_u2_p integ i(vmn) from=17.507u to=18.507u
-.meas tran qp_b1_p integ i(vmp) from=18.507u to=19.507u
-.meas tran qn_b1_p integ i(vmn) from=18.507u to=19.507u
-.meas tran qp_b2_p integ i(vmp) from=19.507u to=20.507u
-.meas tran qn_b2_p integ i(vmn) from=19.507u to=20.507u
+.meas tran qp_a1_p integ i(vmp) from=22.507u to=23.507u
+.meas tran qn_a1_p integ i(vmn) from=22.507u to=23.507u
+.meas tran qp_a2_p integ i(vmp) from=23.507u to=24.507u
+.meas tran qn_a2_p integ i(vmn) from=23.507u to=24.507u
+.meas tran qp_u1_p integ i(vmp) from=24.507u to=25.507u
+.meas tran qn_u1_p integ i(vmn) from=24.507u to=25.507u
+.meas tran qp_u2_p integ i(vmp) from=25.507u to=26.507u
+.meas tran qn_u2_p integ i(vmn) from=25.507u to=26.507u
+.meas tran qp_b1_p integ i(vmp) from=26.507u to=27.507u
+.meas tran qn_b1_p integ i(vmn) from=26.507u to=27.507u
+.meas tran qp_b2_p integ i(vmp) from=27.507u to=28.507u
+.meas tran qn_b2_p integ i(vmn) from=27.507u to=28.507u
 
 * y = -150 mV
-.meas tran qp_a1_m integ i(vmp) from=22.507u to=23.507u
-.meas tran qn_a1_m integ i(vmn) from=22.507u to=23.507u
-.meas tran qp_a2_m integ i(vmp) from=23.507u to=24.507u
-.meas tran qn_a2_m integ i(vmn) from=23.507u to=24.507u
-.meas tran qp_u1_m integ i(vmp) from=24.507u to=25.507u
-.meas tran qn_u1_m integ i(vmn) from=24.507u to=25.507u
-.meas tran qp_u2_m integ i(vmp) from=25.507u to=26.507u
-.meas tran qn_u2_m integ i(vmn) from=25.507u to=26.507u
-.meas tran qp_b1_m integ i(vmp) from=26.507u to=27.507u
-.meas tran qn_b1_m integ i(vmn) from=26.507u to=27.507u
-.meas tran qp_b2_m integ i(vmp) from=27.507u to=28.507u
-.meas tran qn_b2_m integ i(vmn) from=27.507u to=28.507u
+.meas tran qp_a1_m integ i(vmp) from=30.507u to=31.507u
+.meas tran qn_a1_m integ i(vmn) from=30.507u to=31.507u
+.meas tran qp_a2_m integ i(vmp) from=31.507u to=32.507u
+.meas tran qn_a2_m integ i(vmn) from=31.507u to=32.507u
+.meas tran qp_u1_m integ i(vmp) from=32.507u to=33.507u
+.meas tran qn_u1_m integ i(vmn) from=32.507u to=33.507u
+.meas tran qp_u2_m integ i(vmp) from=33.507u to=34.507u
+.meas tran qn_u2_m integ i(vmn) from=33.507u to=34.507u
+.meas tran qp_b1_m integ i(vmp) from=34.507u to=35.507u
+.meas tran qn_b1_m integ i(vmn) from=34.507u to=35.507u
+.meas tran qp_b2_m integ i(vmp) from=35.507u to=36.507u
+.meas tran qn_b2_m integ i(vmn) from=35.507u to=36.507u
 
 * y = 0 again
-.meas tran qp_a1_z integ i(vmp) from=30.507u to=31.507u
-.meas tran qn_a1_z integ i(vmn) from=30.507u to=31.507u
-.meas tran qp_a2_z integ i(vmp) from=31.507u to=32.507u
-.meas tran qn_a2_z integ i(vmn) from=31.507u to=32.507u
-.meas tran qp_u1_z integ i(vmp) from=32.507u to=33.507u
-.meas tran qn_u1_z integ i(vmn) from=32.507u to=33.507u
-.meas tran qp_u2_z integ i(vmp) from=33.507u to=34.507u
-.meas tran qn_u2_z integ i(vmn) from=33.507u to=34.507u
-.meas tran qp_b1_z integ i(vmp) from=34.507u to=35.507u
-.meas tran qn_b1_z integ i(vmn) from=34.507u to=35.507u
-.meas tran qp_b2_z integ i(vmp) from=35.507u to=36.507u
-.meas tran qn_b2_z integ i(vmn) from=35.507u to=36.507u
+.meas tran qp_a1_z integ i(vmp) from=38.507u to=39.507u
+.meas tran qn_a1_z integ i(vmn) from=38.507u to=39.507u
+.meas tran qp_a2_z integ i(vmp) from=39.507u to=40.507u
+.meas tran qn_a2_z integ i(vmn) from=39.507u to=40.507u
+.meas tran qp_u1_z integ i(vmp) from=40.507u to=41.507u
+.meas tran qn_u1_z integ i(vmn) from=40.507u to=41.507u
+.meas tran qp_u2_z integ i(vmp) from=41.507u to=42.507u
+.meas tran qn_u2_z integ i(vmn) from=41.507u to=42.507u
+.meas tran qp_b1_z integ i(vmp) from=42.507u to=43.507u
+.meas tran qn_b1_z integ i(vmn) from=42.507u to=43.507u
+.meas tran qp_b2_z integ i(vmp) from=43.507u to=44.507u
+.meas tran qn_b2_z integ i(vmn) from=43.507u to=44.507u
 
 * differential charge, half of P minus N
 .meas tran a1_0 param='(qp_a1_0-qn_a1_0)/2'
@@ -203,17 +208,18 @@ cdecbq DECBQ 0 20f
 .meas tran static_q param='(u2_0-(a2_0+b2_0)/2)/2'
 .meas tran sweep_error_pct param='100*(sweep_q/(static_q/32)-1)'
 
-* The mean cycle at y = 0 is taken before and after the +/-150 mV segments and
-* interpolated to their times, so a drift of the NMOS current cancels. Whatever
-* is left at +/-150 mV makes the up and down steps differ.
-.meas tran drift_q param='mean_z-mean_0'
-.meas tran match_p param='100*abs(mean_p-mean_0-drift_q/3)/((up_p-dn_p)/2)'
-.meas tran match_m param='100*abs(mean_m-mean_0-2*drift_q/3)/((up_m-dn_m)/2)'
+* Each row compares the mean cycle at +/-150 mV with the opening y = 0
+* segment directly. The closing y = 0 segment shows what is left of the CM
+* loop's settling, which would read as a step mismatch.
+.meas tran step_q         param='(up_0-dn_0)/2'
+.meas tran match_p        param='100*abs(mean_p-mean_0)/((up_p-dn_p)/2)'
+.meas tran match_m        param='100*abs(mean_m-mean_0)/((up_m-dn_m)/2)'
 .meas tran step_match_pct param='max(match_p,match_m)'
+.meas tran drift_pct      param='100*(mean_z-mean_0)/step_q'
 
 * Charge per 1 us cycle is current in uA. A resistor R between AOUTP and AOUTN
 * draws y/R out of AOUTP into AOUTN.
-.meas tran leak_gohm param='abs(0.3e-6/(mean_p-mean_m+drift_q/3))*1e-9'
+.meas tran leak_gohm param='abs(0.3e-6/(mean_p-mean_m))*1e-9'
 .meas tran step_mv   param='2*static_q/20e-12*1e3'
 
 .end

@@ -75,10 +75,10 @@ xmcs   AOUTP IB   PCS  VDDA sg13_hv_pmos w=0.5u l=48u  ng=1 as=0.2p ad=0.2p ps=1
 * NMOS array and sweep unit, gate trimmed by the integrator
 * ------------------------------------------------------------------------------
 
-* CMT follows y through the CMFB pair's square law, about 1 mV a step. The
-* 500 kOhm and the array gates average it over many cycles, so up and down
-* cycles draw the same NMOS current.
-xrf    CMT  CMTF  VSS  rppd w=0.5u l=962u
+* The 125 kOhm and the array gates filter what decision ripple still reaches
+* CMT. A larger resistor puts this pole near the CM loop's unity gain, where
+* it costs phase margin and the loop rings for tens of cycles after INIT.
+xrf    CMT  CMTF  VSS  rppd w=0.5u l=240u
 
 * bypass while INIT, so the array gates settle before the first cycle
 xmrf   CMT  INIT  CMTF VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u

@@ -84,6 +84,19 @@ barrier lowering made that current depend on AOUT, about 1.6 GΩ across the inte
 now 0.5/1.5 µm, and the sweep cascode 0.5/48 µm at the same current density. Clamping the idle nodes to the cascode
 gate was tried and dropped, because it pulled the bias nodes hundreds of mV off during INIT.
 
+1.11 CMT followed the square of y
+---------------------------------
+
+The CMFB amplifier's sense and reference devices shared one tail, so the sensed current grew with the square of y,
+and a step of y to ±150 mV cut the NMOS array current by about 4 %. With the CM loop's unity gain at 4.6 kHz the
+current recovered over tens of microseconds, and dac.sp read a step mismatch of 0.134 % at tt and 0.198 % at
+slow_cold. Its leak figure of 11 GΩ rested on interpolating that drift between the y = 0 segments and was 2.9 GΩ
+without it. Each output is now compared with VCM in a pair with its own 5 µA tail, which cancels y to first order,
+and the up and down cycles of dev_loop.sp differ by about 5 µV at CMT. A mirror of SENSE takes 3.75 µA out of CMT,
+so the CMT diode carries 1.25 µA and the CM loop reaches unity gain at 27 to 30 kHz. At 500 kΩ the array gate
+filter then left 50 to 56° of margin and rang for tens of cycles after INIT, so it is now 125 kΩ, for 72 to 75°
+(int_loop.sp). dac.sp compares each ±150 mV segment with the y = 0 segment directly, 8 µs after a 5 µs INIT.
+
 2. Benches and the simulator
 ============================
 

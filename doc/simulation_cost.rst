@@ -5,7 +5,7 @@ letra-sense simulation cost
 1. Devices
 ==========
 
-The whole converter holds 367 PSP MOS instances, counted from the netlist that the function bench simulates. An
+The whole converter holds 369 PSP MOS instances, counted from the netlist that the function bench simulates. An
 array drawn with m counts once, since ngspice evaluates it once.
 
 .. list-table::
@@ -42,7 +42,7 @@ array drawn with m counts once, since ngspice evaluates it once.
      - 44
      - 1
    * - integrator
-     - 12
+     - 14
      - 1
 
 2. Transitions

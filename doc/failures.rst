@@ -107,13 +107,19 @@ The operating point of a whole-circuit deck at zero supply fails, and ngspice si
 one. The transient decks start with `uic` from all nodes at zero, with the supplies ramping from zero, which is the
 same state without the fallback.
 
-2.2 Time step too small on the supply node
-------------------------------------------
+2.2 Time step too small at logic edges
+--------------------------------------
 
-The function and frontend decks stopped with "timestep too small, trouble with node vdda" at an edge during the
-supply ramp or just after the reset release, at 2.68 µs, 3.006 µs or 10.507 µs depending on the output step.
-The same runs passed with a 5 ns maximum step, with a tighter truncation tolerance, or with a 1 TΩ shunt on every
-node. The benches now feed VDDA and VDDD through 0.5 Ω with 1 nF of decoupling, as a board would.
+The whole-circuit decks stopped with "timestep too small" at a logic edge, most often naming node vdda and
+sometimes the latch node of the SMP shifter: during the supply ramp (0.23 µs to 2.9 µs), at the first clock edge
+in reset (5.507 µs), just after the reset release (10.507 µs), or at an A1 edge tens of cycles later (33.5 µs to
+39.5 µs). The step fell to 2.5e-20 s at each, so Newton failed at any step size. A tighter truncation tolerance,
+a 100 GΩ or 1 TΩ shunt on every node, tighter or looser absolute tolerances, a 1 mΩ supply source, KLU and more
+iterations per step each moved the failure to another edge without removing it. Each block and the phase generator
+with its shifters ran cleanly alone (phases.sp for 80 µs). Gear integration held at first order (maxord = 1) ran
+the function deck through 110 µs at every corner, and it is set for every bench in the sign-off configuration.
+The benches also bring VDDD up before VDDA, so the shifters never see a floating input while VDDA rises, and feed
+both supplies through 0.5 Ω with 1 nF of decoupling.
 
 2.3 The output step caps the time step
 --------------------------------------

@@ -1,0 +1,74 @@
+# letra-sense
+
+letra-sense is a fully differential capacitance-to-voltage converter IP for capacitive MEMS pressure and vibration
+sensors on IHP SG13G2. A charge amplifier turns the sensor charge Vs·(C+ − C−) into a voltage across Cf = 0.5 pF
+per side, a clamp-capacitor CDS stage removes its reset level, offset and flicker noise, and a delta modulator
+tracks the sampled CDS output x: a switched-capacitor comparator decides once per 1 µs cycle whether the
+integrator lies above or below x, and a 1-bit current DAC steps a 20 pF integrator by 25 mV (8.3 fF) toward it.
+The integrator's triangle wave is the analog level, and the decisions are the bitstream. The sensitivity is Vs/Cf,
+3 mV per fF at Vs = 1.5 V, over ±50 fF, from a 3.0 to 3.6 V supply at −40 to 125 °C.
+
+```
+ SDRV ─┬─ C+ ─► SP ─┐  ┌────────────┐   ┌──────────────┐  x  ┌──────────────┐ DEC ┌─────┐
+       └─ C− ─► SN ─┴─►│ charge amp │──►│ CDS: clamp   │────►│ SC comparator│────►│ DAC │──┐
+ CDRV ── Ccm ─► SP, SN │ OTA1, Cf   │   │ caps + OTA2  │  y  │ preamp+latch │     └─────┘  │ ±0.25 µA
+                       └────────────┘   └──────────────┘ ┌──►└──────────────┘──► BITS      ▼ + sweep
+ CLK, RST_N ─► phase generator (kit cells) ─► level shifters ─► switches   AOUTP/N ◄─ integrator 2 × 20 pF + CMFB
+```
+
+## 1. Results
+
+RESULTS_INTRO
+
+RESULTS_TABLE
+
+The figures of the loop-free benches come from the sampled CDS output x with the comparator as its load. The rows
+still open, with their reasons and best figures, are listed in signoff/pending, which CI prints. Not built yet are
+the behavioural model (and with it the resolution and model-agreement rows), the phase generator's RTL with its
+bench and flow, the drawn charge-amplifier core, the layout, model and datasheet make targets, and the planted
+faults. Every figure above comes from the schematic with estimated wire loads; none comes from an extracted
+layout or from the model.
+
+## 2. Use
+
+The two commands are:
+
+| Command               | What it does                                                                          |
+|-----------------------|---------------------------------------------------------------------------------------|
+| `make sim CORNER=tt`  | Runs the whole converter for 100 cycles at the bench sensor (C+ − C− = +50 fF) and prints the level in mV and fF, averaged over the last 64 cycles, and the sensitivity. CORNER is tt, slow_cold or fast_hot. |
+| `make test`           | Runs the measurement tests (pytest), then `signoff run signoff/letra.toml` whole, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. |
+
+`make corners` and `make mc` (30 fixed-seed mismatch samples of the offset bench) record their results in doc/.
+`.ci/run` installs what the project uses and runs `make test`.
+
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, which CI prints.
+
+## 3. Ports
+
+The top level `letra` (circuits/letra.spice) has these ports.
+
+| Port         | Direction | Domain | Description                                                     |
+|--------------|-----------|--------|-----------------------------------------------------------------|
+| VDDA, VSS    | supply    | 3.3 V  | Analog supply 3.0 to 3.6 V, common ground                       |
+| VDDD         | supply    | 1.2 V  | Phase generator supply 1.08 to 1.32 V                           |
+| CLK          | in        | VDDD   | 1 MHz, 50 % duty, high is the reset phase A                     |
+| RST_N        | in        | VDDD   | Low for at least 5 µs after the supplies settle                 |
+| IBIAS        | in        | VDDA   | 10 µA sourced into a diode-connected NMOS                       |
+| VS           | in        | VDDA   | Stimulus level, 1.5 V; must not rise ahead of VDDA              |
+| SDRV         | out       | VDDA   | Sensor common electrode, switched between VSS and VS            |
+| SP, SN       | inout     | VDDA   | Sensor plates C+ and C−, charge-amplifier virtual grounds       |
+| AOUTP, AOUTN | out       | VDDA   | Integrator nodes, analog level; at most 2 pF of capacitive load |
+| BITS         | out       | VDDD   | Bitstream, one decision per cycle, registered on CLK rising     |
+
+## 4. Contents
+
+| Folder     | Contents                                                                              |
+|------------|---------------------------------------------------------------------------------------|
+| circuits/  | One SPICE subcircuit a block on sg13_hv MOS, cap_cmim and rppd, and the top level     |
+| benches/   | ngspice decks that the sign-off configuration runs                                    |
+| letra/     | Python measurement code used by the benches' post scripts, and the record writer     |
+| tests/     | pytest tests of the measurement code                                                   |
+| signoff/   | Sign-off configuration, the copy of the locked limits, and the pending list            |
+| doc/       | Design review, design failures, simulation cost and recorded runs                     |

@@ -23,7 +23,7 @@
 
 .param vdd=3.3 vddd=1.2
 .param vs=1.5 csensor=1p cpar=2p
-.param tramp=2u trelease=3u period=1u
+.param tramp=2u trelease=3.25u period=1u
 
 * ------------------------------------------------------------------ supplies
 * VDDD first, then VDDA and VS, so the shifters never see a floating input
@@ -37,6 +37,7 @@ ibias  VDDA IBIAS pwl(0 0 0.5u 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 
 * ------------------------------------------------------------------ clock and reset
+* RST_N rises between clock edges; a release on a clock edge stopped ngspice.
 vclk   clk_src 0 pulse(0 {vddd} {tramp+0.5u} 1n 1n {period/2-1n} {period})
 rclk   clk_src CLK 100
 vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})

@@ -110,16 +110,19 @@ same state without the fallback.
 2.2 Time step too small at logic edges
 --------------------------------------
 
-The whole-circuit decks stopped with "timestep too small" at a logic edge, most often naming node vdda and
-sometimes the latch node of the SMP shifter: during the supply ramp (0.23 µs to 2.9 µs), at the first clock edge
-in reset (5.507 µs), just after the reset release (10.507 µs), or at an A1 edge tens of cycles later (33.5 µs to
-39.5 µs). The step fell to 2.5e-20 s at each, so Newton failed at any step size. A tighter truncation tolerance,
-a 100 GΩ or 1 TΩ shunt on every node, tighter or looser absolute tolerances, a 1 mΩ supply source, KLU and more
-iterations per step each moved the failure to another edge without removing it. Each block and the phase generator
-with its shifters ran cleanly alone (phases.sp for 80 µs). Gear integration held at first order (maxord = 1) ran
-the function deck through 110 µs at every corner, and it is set for every bench in the sign-off configuration.
-The benches also bring VDDD up before VDDA, so the shifters never see a floating input while VDDA rises, and feed
-both supplies through 0.5 Ω with 1 nF of decoupling.
+The whole-circuit and loop-free decks stop with "timestep too small" at a logic edge, most often naming node vdda
+and sometimes the latch node of the SMP shifter. The step falls to 2.5e-20 s, so Newton fails at any step size.
+The stops came during the supply ramp (0.23 µs to 2.9 µs), at the first clock edge in reset, at the edge after
+the reset release (10.507 µs in the function deck, 3.507 µs in the loop-free decks), and at A1 edges tens of cycles
+later (33.5 µs to 91.5 µs). Each block, and the phase generator with its six shifters for 80 µs (phases.sp), ran
+cleanly alone. Trapezoidal integration, a tighter truncation tolerance, a 100 GΩ or 1 TΩ shunt on every node,
+absolute current tolerances from 10 pA to 1 nA, a 1 mΩ supply source, KLU and more Newton iterations each moved the
+stop to another edge without removing it. Gear held at first order passed the early edges but took about four
+times the CPU, and with reltol = 1e-3 it still stopped at 7.5 µs. The cause is not found.
+
+The benches now bring VDDD up before VDDA, so the shifters never see a floating input, feed both supplies through
+0.5 Ω with 1 nF of decoupling, release RST_N between clock edges, and run Gear with reltol = 1e-4 and abstol = 10 pA.
+Which runs still stop is listed in signoff/pending.
 
 2.3 The output step caps the time step
 --------------------------------------

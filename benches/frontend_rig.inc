@@ -37,7 +37,7 @@ ibias  VDDA IBIAS pwl(0 0 0.5u 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 
 * ------------------------------------------------------------------ clock and reset
-* RST_N rises between clock edges; a release on a clock edge stopped ngspice.
+* RST_N rises between clock edges, 0.25 us before the clock.
 vclk   clk_src 0 pulse(0 {vddd} {tramp+0.5u} 1n 1n {period/2-1n} {period})
 rclk   clk_src CLK 100
 vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})

@@ -25,13 +25,12 @@ letra-sense function: whole converter, 100 cycles at the bench sensor
 
 .param vdd=3.3 vddd=1.2
 .param vs=1.5 cdiff=50f csensor=1p cpar=2p
-.param tramp=5u trelease=10.25u period=1u cycles=100
+.param tramp=5u trelease=10u period=1u cycles=100
 .param tstop={trelease+cycles*period}
 
 * ------------------------------------------------------------------ supplies
 * VDDD comes up in the first microsecond, then VDDA and VS by 5 us, so the shifters
-* never see a floating input. RST_N rises 5.25 us later, off the clock edges; a release
-* on a clock edge stopped ngspice at the next edge.
+* never see a floating input; RST_N stays low another 5 us.
 vdda   vdda_src 0 pwl(0 0 1u 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
 cdeca  VDDA 0 1n

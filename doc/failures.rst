@@ -121,8 +121,11 @@ stop to another edge without removing it. Gear held at first order passed the ea
 times the CPU, and with reltol = 1e-3 it still stopped at 7.5 µs. The cause is not found.
 
 The benches now bring VDDD up before VDDA, so the shifters never see a floating input, feed both supplies through
-0.5 Ω with 1 nF of decoupling, release RST_N between clock edges, and run Gear with reltol = 1e-4 and abstol = 10 pA.
-Which runs still stop is listed in signoff/pending.
+0.5 Ω with 1 nF of decoupling, and run Gear with reltol = 1e-4 and abstol = 10 pA. With these the function deck
+runs its 110 µs at tt and fast_hot and stops at 61.5 µs at slow_cold. The loop-free decks release RST_N between
+clock edges (3.25 µs), and still stop at tt and slow_cold. The function deck releases RST_N at 10 µs, on a clock
+edge, because a release at 10.25 µs stopped it at 10.507 µs. These settings were found by trial, not by a cause,
+and every run that still stops is listed in signoff/pending.
 
 2.3 The output step caps the time step
 --------------------------------------

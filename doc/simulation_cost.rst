@@ -56,4 +56,16 @@ sections between kit inverters, which replace the nine delay cells a gap would n
 3. CPU time
 ===========
 
-CPU_TABLE
+The function deck ran 110 µs (5 µs of supply ramp, 5 µs of reset and 100 cycles) at tt in 32 minutes on one
+core, with two other decks on the machine (`signoff sim signoff/letra.toml function --corner tt`). That is about
+18 s a cycle once the loop runs, against a budget of 12 s, so the whole-circuit run exceeds its budget by half.
+The loop-free front end with its phases costs about 10 s a µs (frontend.sp, one point at tt), the phase generator
+with its shifters 2.9 to 4.2 s a µs (phases.sp), and the comparator, DAC and integrator 7.6 to 9.4 s a µs
+(dac.sp).
+
+The cost sits in the edges: the phase generator and its shifters take about 230 of some 600 time points a cycle in
+the 12 ns after each clock edge, and every point evaluates all 369 MOS. The two kit flip-flops alone hold 64 of
+the 106 MOS of the phase generator. What would bring the cost down: a hand-drawn reset synchroniser and BITS
+register of fewer devices, one shifter fewer by deriving HLD inside the analog domain, a shorter supply ramp and
+reset in the function deck, and a looser relative tolerance once the time-step stops of design failure note 2.2
+are understood.

@@ -18,9 +18,39 @@ The integrator's triangle wave is the analog level, and the decisions are the bi
 
 ## 1. Results
 
-RESULTS_INTRO
+The table below gives the worst figure of each row over the corners tt, slow_cold (ss, 3.0 V, −40 °C, passives
+wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 7795aa5 in a
+clean clone (`.ci/run`, 2026-12-20). The function rows come from `signoff sim signoff/letra.toml function` at
+each corner on the same circuits and options with the deck as committed now. Every figure comes from the schematic
+with estimated wire loads.
 
-RESULTS_TABLE
+| Row                                   | Limit            | Worst figure                  | Status        |
+|---------------------------------------|------------------|-------------------------------|---------------|
+| Level at the bench sensor, tt         | 47.5 to 52.5 fF  | 50.25 fF (150.7 mV)           | met           |
+| Level at the bench sensor, all corners| 45 to 55 fF      | 48.89 fF (fast_hot)           | open: the slow_cold run stops at 61.5 µs |
+| Start-up after RST_N                  | 20 cycles        | 8 cycles (tt), 5 (fast_hot)   | open: the slow_cold run stops |
+| Supply current, tt                    | 1.5 mA           | 0.637 mA                      | met           |
+| Sensitivity error at x                | ±5 %             | −2.58 % (fast_hot only)       | open: runs at tt and slow_cold stop |
+| Nonlinearity at x, ±50 fF             | 0.5 %            | 0.0004 % (fast_hot only)      | open: runs at tt and slow_cold stop |
+| Offset, mean ± 3σ of 10 samples       | ±5 fF            | 4 samples: −1.38 to 1.12 fF   | open: 6 samples stop |
+| Sensitivity change, 2 to 5 pF         | 1 %              | run stops in the supply ramp  | open          |
+| Charge-amplifier phase margin, sense  | 55°              | 90.2° (fast_hot, 2 pF)        | met           |
+| Charge-amplifier phase margin, reset  | 45°              | 87.4° (fast_hot, 2 pF)        | met           |
+| Charge-amplifier CM loop margin       | 45°              | 87.4° (slow_cold)             | met           |
+| CDS loop margin, amplifying           | 55°              | 82.0° (fast_hot)              | met           |
+| CDS loop margin, clamped              | 45°              | 80.1° (fast_hot)              | met           |
+| CDS CM loop margin                    | 45°              | 81.1° (fast_hot)              | met           |
+| Integrator CM loop margin             | 45°              | 72.2° (slow_cold)             | met           |
+| Charge-amplifier loop crossover       | 3.2 MHz          | 4.03 MHz (fast_hot, 5 pF)     | met           |
+| DAC up/down step match (own row)      | 0.05 %           | 0.075 % (fast_hot)            | open          |
+| DAC sweep ratio (own row)             | ±3 %             | 0.66 % (slow_cold)            | met           |
+| Leak across the integrator (own row)  | 4 GΩ             | 0.96 GΩ (fast_hot)            | open          |
+| Phase gaps at the switch gates        | 2 ns             | 2.73 ns (fast_hot)            | met           |
+| CMFB refresh phase separation         | 2 ns             | 6.64 ns (fast_hot)            | met           |
+| VCM                                   | 0.99 to 1.21 V   | 1.197 V (slow_cold)           | met           |
+| Resolution, model                     | 0.5 fF           | model not built               | open          |
+| Model agreement                       | 2 %              | model not built               | open          |
+| Logic bench, reset, setup, hold, routing | 0             | RTL not built                 | open          |
 
 The figures of the loop-free benches come from the sampled CDS output x with the comparator as its load. The rows
 still open, with their reasons and best figures, are listed in signoff/pending, which CI prints. Not built yet are

@@ -81,6 +81,8 @@ echo "period_s $&period_s" >> function.txt
 echo "stop_s $&stop_s" >> function.txt
 echo "cdiff_f $&cdiff_f" >> function.txt
 wrdata function.dat v(AOUTP)-v(AOUTN)
+* End here, since batch mode would run the .tran or .ac line a second time.
+quit
 .endc
 
 .end

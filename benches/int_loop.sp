@@ -78,5 +78,7 @@ meas ac dc_gain_db find gain_db at=1
 let pm = 180 + phase_unity
 echo "pm_cm_deg = $&pm"
 echo "unity_hz = $&f_unity"
+* End here, since batch mode would run the .tran or .ac line a second time.
+quit
 .endc
 .end

@@ -33,6 +33,8 @@ echo "release_s $&release_s" >> offset.txt
 echo "period_s $&period_s" >> offset.txt
 echo "stop_s $&stop_s" >> offset.txt
 wrdata offset.dat v(YP)-v(YN) v(DEC)/v(VDDA) v(CLK)
+* End here, since batch mode would run the .tran or .ac line a second time.
+quit
 .endc
 
 .end

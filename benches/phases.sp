@@ -203,6 +203,8 @@ print decl_delay_ns
 meas tran init_fall when v(init)=$&vh fall=1
 let init_release_us = init_fall * 1e6
 print init_release_us
+* End here, since batch mode would run the .tran or .ac line a second time.
+quit
 .endc
 
 .end

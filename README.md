@@ -19,10 +19,9 @@ The integrator's triangle wave is the analog level, and the decisions are the bi
 ## 1. Results
 
 The table below gives the worst figure of each row over the corners tt, slow_cold (ss, 3.0 V, −40 °C, passives
-wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 7795aa5 in a
-clean clone (`.ci/run`, 2026-12-20). The function rows come from `signoff sim signoff/letra.toml function` at
-each corner on the same circuits and options with the deck as committed now. Every figure comes from the schematic
-with estimated wire loads.
+wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 3ba9a57 in a
+clean clone (`.ci/run`, 2026-12-20, 31 minutes, SIGNOFF OPEN). Every figure comes from the schematic with
+estimated wire loads.
 
 | Row                                   | Limit            | Worst figure                  | Status        |
 |---------------------------------------|------------------|-------------------------------|---------------|

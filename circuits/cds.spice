@@ -8,7 +8,7 @@
 * Amplifier and CMFB
 * ------------------------------------------------------------------------------
 
-xota   VDDA VSS GP GN XP XN CMC CMREF IB ota_fc
+xota   VDDA VSS GP GN XP XN CMC CMREF IB VBP ota_fc
 xcmfb  VSS XP XN CMC VCM CMREF SMP HLD   cmfb_sc
 
 * ------------------------------------------------------------------------------
@@ -40,5 +40,6 @@ cwgp   GP   VSS  5f
 cwgn   GN   VSS  5f
 cwxp   XP   VSS  10f
 cwxn   XN   VSS  10f
+cwcmc  CMC  VSS  3f
 
 .ends cds

@@ -2,14 +2,16 @@
 * charge_amp.spice  sensor charge amplifier with reset
 * ==============================================================================
 
-.subckt charge_amp VDDA VSS SP SN CAP CAN VCM IB RST RSTB SMP SMPB HLD HLDB
+.subckt charge_amp VDDA VSS SP SN CAP CAN VCM IB RST RSTB
 
 * ------------------------------------------------------------------------------
-* Amplifier and CMFB
+* Amplifier and input common-mode feedback
 * ------------------------------------------------------------------------------
 
-xota   VDDA VSS SP SN CAP CAN CMC CMREF IB ota_fc
-xcmfb  VSS CAP CAN CMC VCM CMREF SMP HLD   cmfb_sc
+* The CMFB holds the virtual grounds at VCM, so the sensor sees the full Vs
+* whatever the parasitics; the output common mode takes up the residual charge.
+xota   VDDA VSS SP SN CAP CAN CMC CMREF IB VBP ota_fc
+xcmfb  VDDA VSS SP SN VCM CMC VBP          cmfb_ct
 
 * ------------------------------------------------------------------------------
 * Feedback caps, two 0.25 pF units per side for an ABBA row
@@ -31,13 +33,16 @@ xrpp   SP   RSTB CAN  VDDA sg13_hv_pmos w=10u l=0.45u ng=2 as=3p ad=3p ps=13u pd
 xrnn   SN   RST  CAP  VSS  sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=13u pd=13u
 xrpn   SN   RSTB CAP  VDDA sg13_hv_pmos w=10u l=0.45u ng=2 as=3p ad=3p ps=13u pd=13u
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-cwsp   SP   VSS  5f
-cwsn   SN   VSS  5f
-cwcap  CAP  VSS  10f
-cwcan  CAN  VSS  10f
+* Half-size dummies on both sides of each switch take back the channel charge
+* that the switch releases at the end of the reset. The input common mode must
+* not move after the clamp opens, because the sensor sees Vs less that move.
+xdnp1  SP   RSTB SP   VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xdnp2  CAN  RSTB CAN  VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xdnn1  SN   RSTB SN   VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xdnn2  CAP  RSTB CAP  VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xdpp1  SP   RST  SP   VDDA sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xdpp2  CAN  RST  CAN  VDDA sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xdpn1  SN   RST  SN   VDDA sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xdpn2  CAP  RST  CAP  VDDA sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 .ends charge_amp

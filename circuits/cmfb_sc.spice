@@ -31,10 +31,4 @@ xs6    SBP  HLD  CMC   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 xs7    SWN  HLD  OUTN  VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xs8    SBN  HLD  CMC   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* ------------------------------------------------------------------------------
-* Wire estimate
-* ------------------------------------------------------------------------------
-
-cwcmc  CMC  VSS  3f
-
 .ends cmfb_sc

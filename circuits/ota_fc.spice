@@ -2,7 +2,7 @@
 * ota_fc.spice  folded-cascode fully differential OTA, PMOS input
 * ==============================================================================
 
-.subckt ota_fc VDDA VSS INP INN OUTP OUTN CMC CMREF IB
+.subckt ota_fc VDDA VSS INP INN OUTP OUTN CMC CMREF IB VBP
 
 * ------------------------------------------------------------------------------
 * Bias from the 10 uA reference
@@ -49,13 +49,5 @@ xmp2   PP   VBP  VDDA VDDA sg13_hv_pmos w=30u  l=1u  ng=4 as=9p ad=9p ps=36u pd=
 * PMOS cascodes
 xmq1   OUTN IB   PN   VDDA sg13_hv_pmos w=15u  l=0.5u ng=2 as=4.5p ad=4.5p ps=19u pd=19u
 xmq2   OUTP IB   PP   VDDA sg13_hv_pmos w=15u  l=0.5u ng=2 as=4.5p ad=4.5p ps=19u pd=19u
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-cwfn   FN   VSS  5f
-cwfp   FP   VSS  5f
-cwtail TAIL VSS  5f
 
 .ends ota_fc

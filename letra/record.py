@@ -12,6 +12,8 @@ from letra.measure import MeasureError
 SUMMARY = re.compile(r"^(\w[\w-]*) (\w+)((?: [^:]*)?): (.*)$")
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
+ROW = re.compile(r"^row (\w+), (met|missed) on the ([\w ]+?): (.*) at (\S+)(.*)$")
+FAILED_RUNS = re.compile(r"^(\w[\w-]*) (\w+)[^:]*: (\d+) of (\d+) runs? failed")
 
 
 def summaries(log):
@@ -73,16 +75,44 @@ def write_mc(values_csv, out, row="offset"):
     Path(out).write_text("\n".join(lines) + "\n")
 
 
+def crossing_rows(log):
+    """Row verdicts and failed runs of a signoff sim log, as (corner, row, verdict, text)."""
+    rows = []
+    for line in Path(log).read_text().splitlines():
+        match = ROW.match(line)
+        if match:
+            rows.append((match[5], match[1], match[2], f"{match[4]}{match[6]}".strip()))
+            continue
+        match = FAILED_RUNS.match(line)
+        if match:
+            rows.append((match[2], match[1], "not run", f"{match[3]} of {match[4]} runs failed"))
+    if not rows:
+        raise MeasureError(f"{log}: no row verdict")
+    return sorted(rows)
+
+
+def write_crossings(log, out):
+    rows = crossing_rows(log)
+    lines = [".. Written by python3 -m letra.record crossings from a signoff sim log (make crossings).", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Crossing\n     - Row or bench\n     - Verdict\n     - Figure"]
+    for corner, row, verdict, text in rows:
+        lines.append(f"   * - {corner}\n     - {row}\n     - {verdict}\n     - {text}")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def main(argv):
     try:
         if len(argv) >= 3 and argv[1] == "sim":
             sim(argv[2], argv[3:])
         elif len(argv) == 4 and argv[1] == "corners":
             write_corners(argv[2], argv[3])
+        elif len(argv) == 4 and argv[1] == "crossings":
+            write_crossings(argv[2], argv[3])
         elif len(argv) == 4 and argv[1] == "mc":
             write_mc(argv[2], argv[3])
         else:
-            print("usage: python3 -m letra.record sim LOG NAME... | corners LOG OUT | mc VALUES_CSV OUT", file=sys.stderr)
+            print("usage: python3 -m letra.record sim LOG NAME... | corners LOG OUT | crossings LOG OUT | mc VALUES_CSV OUT", file=sys.stderr)
             return 2
     except (MeasureError, OSError, ValueError) as error:
         print(f"record: {error}", file=sys.stderr)

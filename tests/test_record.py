@@ -48,3 +48,28 @@ def test_mc_needs_two_samples(tmp_path):
     values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\n")
     with pytest.raises(MeasureError):
         record.samples(values, "offset")
+
+
+CROSSINGS = """row bias_vcm, met on the schematic: 1.089 V (at least 0.99, at most 1.21) at ss_cold
+row bias_vcm, missed on the schematic: 1.233 V (at least 0.99, at most 1.21) at ff_passives_slow
+dac ss_cold: 1 of 1 runs failed
+"""
+
+
+def test_crossings_keep_misses_and_failed_runs(tmp_path):
+    path = tmp_path / "crossings.log"
+    path.write_text(CROSSINGS)
+    rows = record.crossing_rows(path)
+    assert ("ff_passives_slow", "bias_vcm", "missed", "1.233 V (at least 0.99, at most 1.21)") in rows
+    assert ("ss_cold", "bias_vcm", "met", "1.089 V (at least 0.99, at most 1.21)") in rows
+    assert ("ss_cold", "dac", "not run", "1 of 1 runs failed") in rows
+    out = tmp_path / "crossings.rst"
+    record.write_crossings(path, out)
+    assert out.read_text().count("missed") == 1
+
+
+def test_crossings_refuse_a_log_without_verdicts(tmp_path):
+    path = tmp_path / "crossings.log"
+    path.write_text("Not a sign-off.\n")
+    with pytest.raises(MeasureError):
+        record.crossing_rows(path)

@@ -81,7 +81,47 @@ simulation that shows it, the whole front end at slow_cold at 2 and 5 pF per inp
        2 to 5 pF reaches 0.91 % against the 1 % row, and the term takes about 2 % of the ±5 % sensitivity row at
        both cap corners.
      - degrades margin on the parasitic row
-     - None yet. Regulating the OTA1 input common mode through the CDRV step needs a CDRV level outside
-       VSS to VS at cap bcs (a 1.67 V step from a 1.5 V stimulus), so the fix needs a larger Ccm and a regulated
-       CDRV low level. The item is open in signoff/pending.
-     - parasitic row at slow_cold; frontend sensitivity row at every corner
+     - Fixed. The CMFB of the charge amplifier now senses SP and SN with continuous-time PMOS pairs against VCM
+       (cmfb_ct), so the input common mode is held at VCM in phase B and the output common mode takes up the
+       residual charge Vs·(Cs − Ccm).
+     - parasitic row at slow_cold; input_cm_change row at every corner at 2 and 5 pF; frontend sensitivity row at
+       every corner
+
+3. Review of the changes after the first cut
+============================================
+
+The input common mode of the charge amplifier, the split of the logic into an analog delay line and synthesised
+logic, and the drawn core were reviewed by hand calculation before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - With a switched-capacitor CMFB sensing SP and SN, the transfer switches on CMC open at B1 and inject about
+       4.5 fC. The loop then holds the input common mode about 11 mV off for the rest of phase B, and the sensor is
+       driven by Vs − 11 mV (−0.7 % of sensitivity).
+     - breaks the 3 mV input common-mode budget
+     - The input common mode is sensed by continuous-time pairs whose gates hold no charge, so an injection decays
+       instead of being stored. Half-size dummies on both sides of each reset switch take back its channel charge.
+     - input_cm_change row (parasitic bench) at every corner at 2 and 5 pF; sensitivity and parasitic rows;
+       ca_cm_stability row
+   * - R9
+     - The flow's netlist adds about 60 MOS to a first cut that already cost 18 s of CPU a cycle, so the
+       function deck would take about 37 minutes at tt and CI about 210 CPU minutes.
+     - breaks CI
+     - The logic runs as its SystemVerilog through d_cosim in the whole-circuit and loop-free decks, and its
+       transistor netlist only in the phases bench. The function deck has no idle time beyond start-up.
+     - simulation-cost record with each whole run; CI wall time
+   * - R10
+     - The drawn charge_amp must pass LVS with no ideal element, but ota_fc and cmfb_sc, which it shares with the
+       CDS stage, carried wire-estimate capacitors on inner nodes.
+     - breaks LVS
+     - No wire estimate sits inside ota_fc, cmfb_sc or cmfb_ct, where the device capacitance is tens of
+       femtofarads. The CDS keeps its estimates on its own nets (GP, GN, XP, XN, CMC).
+     - LVS of charge_amp in signoff/charge_amp.toml; cds_loop rows

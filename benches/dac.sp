@@ -7,13 +7,16 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+* The 1 TOhm shunt on every node lets the operating point converge with the
+* supply up and INIT asserted, so the DAC bias starts settled. A supply ramp
+* leaves the PMOS array gates slewing at 1 uA for about 15 us at fast_hot.
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-15 rshunt=1e12
 
 * ==============================================================================
 * Supplies and bias
 * ==============================================================================
 
-vdda   VDDA 0 pwl(0 0 1u {vdd})
+vdda   VDDA 0 {vdd}
 vss    VSS  0 0
 vcmsrc VCMS 0 1.1
 rcm    VCMS VCM 10k
@@ -30,7 +33,8 @@ ridac  IBDACS IBDAC 1k
 
 * The hold sources follow the common mode of AOUTP and AOUTN, so they carry
 * only differential charge and the integrator keeps its own CM loop. The
-* comparator sees x = y, as it does in lock.
+* comparator sees x = y, as it does in lock, except for the decision test in
+* INIT, where x steps to -1, +1 and -1 mV.
 vyh    YH 0 pwl(0 0 20.55u 0 20.56u 0.15 28.55u 0.15 28.56u -0.15 36.55u -0.15 36.56u 0)
 bhp    AOUTPB 0 v={(v(AOUTP)+v(AOUTN))/2+v(YH)/2}
 bhn    AOUTNB 0 v={(v(AOUTP)+v(AOUTN))/2-v(YH)/2}
@@ -38,8 +42,9 @@ vmp    AOUTPS AOUTPB 0
 vmn    AOUTNS AOUTNB 0
 rhp    AOUTPS AOUTP 1k
 rhn    AOUTNS AOUTN 1k
-bxp    XPS 0 v={1.1+v(YH)/2}
-bxn    XNS 0 v={1.1-v(YH)/2}
+vxd    XD 0 pwl(0 -1m 3.7u -1m 3.701u 1m 4.7u 1m 4.701u -1m 5.7u -1m 5.701u 0)
+bxp    XPS 0 v={1.1+v(YH)/2+v(XD)/2}
+bxn    XNS 0 v={1.1-v(YH)/2-v(XD)/2}
 rxp    XPS XP 2k
 rxn    XNS XN 2k
 cxp    XP 0 0.5p
@@ -56,8 +61,8 @@ vstmb  STMBS  0 pulse({vdd} 0 509n 1n 1n 496n 1u)
 vhld   HLDS   0 pulse(0 {vdd} 9n 1n 1n 493n 1u)
 vhldb  HLDBS  0 pulse({vdd} 0 9n 1n 1n 493n 1u)
 
-* INIT is held 5 us past the supply ramp, as RST_N is at the top level
-vinit  INITS  0 pwl(0 0 1u {vdd} 6.45u {vdd} 6.451u 0)
+* INIT is held for 6.45 us, about as long as RST_N at the top level
+vinit  INITS  0 pwl(0 {vdd} 6.45u {vdd} 6.451u 0)
 vinitb INITBS 0 pwl(0 0 6.45u 0 6.451u {vdd})
 
 * DEC runs two cycles up, two down from 4.5 us, 5 ns after the strobe
@@ -89,8 +94,18 @@ cdecbq DECBQ 0 20f
 * Measurements
 * ==============================================================================
 
-.save i(vmp) i(vmn)
-.tran 1n 44.51u
+.save i(vmp) i(vmn) v(HLD) v(DECQ)
+.tran 20n 44.51u
+
+* ------------------------------------------------------------------------------
+* Comparator decision at 1 mV
+* ------------------------------------------------------------------------------
+
+* Strobes at 4.503 and 5.503 us, after x steps to +1 and then -1 mV. A wrong
+* decision leaves the edge to a later strobe.
+.meas tran decide_up_s   trig v(HLD) val={vdd/2} td=4.45u fall=1 targ v(DECQ) val={vdd/2} td=4.45u rise=1
+.meas tran decide_down_s trig v(HLD) val={vdd/2} td=5.45u fall=1 targ v(DECQ) val={vdd/2} td=5.45u fall=1
+.meas tran decision_ns   param='1e9*max(decide_up_s,decide_down_s)'
 
 * ------------------------------------------------------------------------------
 * Charge per cycle into AOUTP and AOUTN

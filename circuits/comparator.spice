@@ -11,11 +11,13 @@
 xcp    TP    BP    cap_cmim w=11.55u l=11.55u
 xcn    TN    BN    cap_cmim w=11.55u l=11.55u
 
-* top plates on x after the decision, on y while HLD
-xmxp   TP    TRACK XP   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
-xmxn   TN    TRACK XN   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
-xmyp   TP    HLD   YP   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
-xmyn   TN    HLD   YN   VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+* Top plates on x after the decision, on y while HLD. The share of channel
+* charge that a y switch leaves on its top plate, which x then takes, follows
+* the level of y, so the switches are kept small.
+xmxp   TP    TRACK XP   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p  ad=0.2p  ps=1.8u pd=1.8u
+xmxn   TN    TRACK XN   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p  ad=0.2p  ps=1.8u pd=1.8u
+xmyp   TP    HLD   YP   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p  ad=0.2p  ps=1.8u pd=1.8u
+xmyn   TN    HLD   YN   VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.2p  ad=0.2p  ps=1.8u pd=1.8u
 
 * offset storage, bottom plates to the preamp outputs
 xmsp   BP    STORE DP   VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.24p ad=0.24p ps=2u   pd=2u
@@ -39,7 +41,12 @@ xrn    DN    VSS   VSS  rppd w=0.5u l=135u
 * StrongARM latch, PMOS input, reset low while HLD
 * ------------------------------------------------------------------------------
 
-xmlt   LTAIL HLD   VDDA VDDA sg13_hv_pmos w=4u   l=0.4u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
+* The tail follows HLD through about 5 ns of RC, so the y switches are open
+* before the latch fires. Kickback that reached y while they opened left a
+* charge on the integrator that followed the level of y, like a leak.
+xrlt   HLD   HLDL  VSS  rppd w=0.5u l=192u
+xclt   HLDL  VSS   cap_cmim w=5.8u l=5.8u
+xmlt   LTAIL HLDL  VDDA VDDA sg13_hv_pmos w=4u   l=0.4u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
 xmlp   QP    DN    LTAIL VDDA sg13_hv_pmos w=4u  l=0.5u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
 xmln   QN    DP    LTAIL VDDA sg13_hv_pmos w=4u  l=0.5u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
 xmcp   SET   RESET QP   VDDA sg13_hv_pmos w=2u   l=0.4u  ng=1 as=0.8p  ad=0.8p  ps=4.8u pd=4.8u

@@ -11,9 +11,11 @@
 * 1 uA reference, 128 unit densities, and the PMOS cascode gate below it (IB)
 xmpd   VBP  VBP  VDDA VDDA sg13_hv_pmos w=100u l=10u ng=4 as=22p  ad=22p  ps=112u pd=112u
 xmpb   IB   IB   VBP  VBP  sg13_hv_pmos w=4u   l=4u  ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* 0.25 uA into the NMOS cascode stack
+* 0.25 uA into the NMOS cascode stack. The upper diode is drawn as the array
+* cascodes, so the array drains sit at VNB. A wider diode left them at 0.14 V
+* at 125 C, where the weak-inversion array lost its output resistance.
 xmpm   VCN  VBP  VDDA VDDA sg13_hv_pmos w=25u  l=10u ng=1 as=10p  ad=10p  ps=51u  pd=51u
-xmnc   VCN  VCN  VNB  VNB  sg13_hv_nmos w=8u   l=2u  ng=1 as=3.2p ad=3.2p ps=17u  pd=17u
+xmnc   VCN  VCN  VNB  VNB  sg13_hv_nmos w=0.5u l=1.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmnb   VNB  VNB  VSS  VSS  sg13_hv_nmos w=20u  l=2u  ng=1 as=8p   ad=8p   ps=41u  pd=41u
 
 * ------------------------------------------------------------------------------

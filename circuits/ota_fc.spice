@@ -42,9 +42,9 @@ xmn2   FP   CMC  VSS  VSS  sg13_hv_nmos w=56u  l=2u  ng=4 as=17p ad=17p ps=62u p
 xmc1   OUTN VCN  FN   VSS  sg13_hv_nmos w=16u  l=1u  ng=2 as=4.8p ad=4.8p ps=19u pd=19u
 xmc2   OUTP VCN  FP   VSS  sg13_hv_nmos w=16u  l=1u  ng=2 as=4.8p ad=4.8p ps=19u pd=19u
 
-* PMOS sources 40 uA each
-xmp1   PN   VBP  VDDA VDDA sg13_hv_pmos w=30u  l=1u  ng=4 as=9p ad=9p ps=36u pd=36u
-xmp2   PP   VBP  VDDA VDDA sg13_hv_pmos w=30u  l=1u  ng=4 as=9p ad=9p ps=36u pd=36u
+* PMOS sources 40 uA each, long for output resistance at 125 C
+xmp1   PN   VBP  VDDA VDDA sg13_hv_pmos w=45u  l=1.5u ng=4 as=13.5p ad=13.5p ps=54u pd=54u
+xmp2   PP   VBP  VDDA VDDA sg13_hv_pmos w=45u  l=1.5u ng=4 as=13.5p ad=13.5p ps=54u pd=54u
 
 * PMOS cascodes
 xmq1   OUTN IB   PN   VDDA sg13_hv_pmos w=15u  l=0.5u ng=2 as=4.5p ad=4.5p ps=19u pd=19u

@@ -8,7 +8,7 @@ CORNER  ?= tt
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNERS := tt slow_cold fast_hot
-CROSSING_BENCHES := bias ca_loop cds_loop int_loop dac phases
+CROSSING_BENCHES := bias ota ca_loop cds_loop int_loop dac dac_sweep phases
 
 .PHONY: sim test pytest signoff corners mc crossings linearity layout model datasheet clean rtl
 

@@ -13,9 +13,9 @@ xmpb   VBP  VBP  VDDA VDDA sg13_hv_pmos w=7.5u l=1u  ng=1 as=2.55p ad=2.55p ps=1
 xrpb   VBP  IB   VSS       rppd         w=0.5u l=84u
 
 * NMOS branch, CMREF at the sink current density and the cascode gate
-* 0.5 V above it
+* 0.42 V above it
 xmpn   VCN  VBP  VDDA VDDA sg13_hv_pmos w=7.5u l=1u  ng=1 as=2.55p ad=2.55p ps=16.4u pd=16.4u
-xrn    VCN  CMREF VSS      rppd         w=0.5u l=96u
+xrn    VCN  CMREF VSS      rppd         w=0.5u l=80u
 xmnb   CMREF CMREF VSS VSS sg13_hv_nmos w=5u   l=2u  ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 * ------------------------------------------------------------------------------
@@ -38,9 +38,11 @@ xm2    FP   INN  TAIL TAIL sg13_hv_pmos w=120u l=0.5u ng=8 as=36p ad=36p ps=134u
 xmn1   FN   CMC  VSS  VSS  sg13_hv_nmos w=56u  l=2u  ng=4 as=17p ad=17p ps=62u pd=62u
 xmn2   FP   CMC  VSS  VSS  sg13_hv_nmos w=56u  l=2u  ng=4 as=17p ad=17p ps=62u pd=62u
 
-* NMOS cascodes, long for output resistance
-xmc1   OUTN VCN  FN   VSS  sg13_hv_nmos w=16u  l=1u  ng=2 as=4.8p ad=4.8p ps=19u pd=19u
-xmc2   OUTP VCN  FP   VSS  sg13_hv_nmos w=16u  l=1u  ng=2 as=4.8p ad=4.8p ps=19u pd=19u
+* NMOS cascodes, long for output resistance and wide for a low saturation
+* voltage, because the output common mode falls to about 0.75 V in phase B
+* at fast_hot
+xmc1   OUTN VCN  FN   VSS  sg13_hv_nmos w=48u  l=1u  ng=4 as=14.4p ad=14.4p ps=56u pd=56u
+xmc2   OUTP VCN  FP   VSS  sg13_hv_nmos w=48u  l=1u  ng=4 as=14.4p ad=14.4p ps=56u pd=56u
 
 * PMOS sources 40 uA each, long for output resistance at 125 C
 xmp1   PN   VBP  VDDA VDDA sg13_hv_pmos w=45u  l=1.5u ng=4 as=13.5p ad=13.5p ps=54u pd=54u

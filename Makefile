@@ -51,7 +51,7 @@ corners: rtl layout
 
 mc: rtl layout
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --out build/mc > build/mc.log 2>&1 \
+	$(SIGNOFF) sim $(CONFIG) offset dac_sweep --corner tt --samples 30 --out build/mc > build/mc.log 2>&1 \
 	    || { tail -20 build/mc.log; exit 1; }
 	$(PYTHON) -m letra.record mc build/mc/spec/values.csv doc/mc.rst
 

@@ -1,28 +1,11 @@
 * ==============================================================================
 * frontend_rig.inc  loop-free front end with its phases and loads
 * ==============================================================================
-* The comparator loads x as in the converter; y comes from the bench sources
-* ypos/yneg, so no loop closes.
+* The comparator loads x as in the converter, and y comes from the bench, so no
+* loop closes. The including deck gives the models, the blocks, the phase
+* logic, y, and the parameters vdd, vddd, cdiff and cpar.
 
-.include ../circuits/bias.spice
-.include ../circuits/phases.spice
-.include ../circuits/level_up.spice
-.include ../circuits/level_down.spice
-.include ../circuits/sensor_drive.spice
-.include ../circuits/ota_fc.spice
-.include ../circuits/cmfb_sc.spice
-.include ../circuits/charge_amp.spice
-.include ../circuits/cds.spice
-.include ../circuits/comparator.spice
-.include sg13g2_stdcell.spice
-
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-
-.param vdd=3.3 vddd=1.2
-.param vs=1.5 csensor=1p cpar=2p
+.param vs=1.5 csensor=1p
 .param tramp=2u trelease=3.25u period=1u
 
 * ------------------------------------------------------------------ supplies
@@ -53,7 +36,8 @@ cparn  SN 0 {cpar}
 
 * ------------------------------------------------------------------ blocks
 xbias   VDDA 0 IBIAS VCM IBCA IBCDS IBCMP IBINT IBDAC                bias
-xphases VDDD 0 CLK RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL    phases
+xdelay  VDDD 0 CLK D1 D2 D3                                          delay_line
+xlogic  VDDD 0 D1 D2 D3 RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL phase_logic
 xlu_rst VDDD VDDA 0 RSTL  RST  RSTB                                  level_up
 xlu_clp VDDD VDDA 0 CLPL  CLP  CLPB                                  level_up
 xlu_stm VDDD VDDA 0 STML  STM  STMB                                  level_up
@@ -62,7 +46,7 @@ xlu_hld VDDD VDDA 0 HLDL  HLD  HLDB                                  level_up
 xlu_ini VDDD VDDA 0 INITL INIT INITB                                 level_up
 xld     VDDA VDDD 0 DEC   DECL                                       level_down
 xdrive  VDDA 0 VS SDRV SP SN CLP CLPB STM STMB                       sensor_drive
-xca     VDDA 0 SP SN CAP CAN VCM IBCA RST RSTB SMP SMPB HLD HLDB     charge_amp
+xca     VDDA 0 SP SN CAP CAN VCM IBCA RST RSTB                       charge_amp
 xcds    VDDA 0 CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB    cds
 xcmp    VDDA 0 XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
 
@@ -72,3 +56,8 @@ xcmp    VDDA 0 XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
 ribint  VDDA IBINT 200k
 ribdac  VDDA IBDAC 2meg
 xbits   bits_load BITS VDDD 0 sg13g2_inv_1
+
+* ------------------------------------------------------------------ Cf reference
+* One Cf unit with both plates grounded gives the corner's Cf value (two units a
+* side), since the extracted core renumbers its own units.
+xcfref  0 0 cap_cmim w=12.86u l=12.86u

@@ -5,18 +5,20 @@ letra-sense function: whole converter, 100 cycles at the bench sensor
 
 .include ../circuits/letra.spice
 .include ../circuits/bias.spice
-.include ../circuits/phases.spice
+.include ../circuits/delay_line.spice
 .include ../circuits/level_up.spice
 .include ../circuits/level_down.spice
 .include ../circuits/sensor_drive.spice
 .include ../circuits/ota_fc.spice
 .include ../circuits/cmfb_sc.spice
+.include ../circuits/cmfb_ct.spice
 .include ../circuits/charge_amp.spice
 .include ../circuits/cds.spice
 .include ../circuits/comparator.spice
 .include ../circuits/dac.spice
 .include ../circuits/integrator.spice
 .include sg13g2_stdcell.spice
+.include phase_logic.inc
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -25,19 +27,20 @@ letra-sense function: whole converter, 100 cycles at the bench sensor
 
 .param vdd=3.3 vddd=1.2
 .param vs=1.5 cdiff=50f csensor=1p cpar=2p
-.param tramp=5u trelease=10u period=1u cycles=100
+.param tramp=2u trelease={tramp+5u} period=1u cycles=100
 .param tstop={trelease+cycles*period}
 
 * ------------------------------------------------------------------ supplies
-* VDDD comes up in the first microsecond, then VDDA and VS by 5 us, so the shifters
-* never see a floating input; RST_N stays low another 5 us.
-vdda   vdda_src 0 pwl(0 0 1u 0 {tramp} {vdd})
+* VDDD comes up in the first half microsecond, then VDDA and VS by 2 us, so the
+* shifters never see a floating input. RST_N stays low 5 us after that, as the
+* port rule asks, and rises with a falling clock edge.
+vdda   vdda_src 0 pwl(0 0 0.5u 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
 cdeca  VDDA 0 1n
-vddd   vddd_src 0 pwl(0 0 1u {vddd})
+vddd   vddd_src 0 pwl(0 0 0.5u {vddd})
 rvddd  vddd_src VDDD 0.5
 cdecd  VDDD 0 1n
-ibias  VDDA IBIAS pwl(0 0 1u 0 {tramp} 10u)
+ibias  VDDA IBIAS pwl(0 0 0.5u 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 
 * ------------------------------------------------------------------ clock and reset
@@ -47,7 +50,7 @@ vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})
 rrstn  rstn_src RST_N 100
 
 * ------------------------------------------------------------------ stimulus and sensor
-vvs    vs_src 0 pwl(0 0 1u 0 {tramp} {vs})
+vvs    vs_src 0 pwl(0 0 0.5u 0 {tramp} {vs})
 rvs    vs_src VS 50
 cplus  SDRV SP {csensor+cdiff/2}
 cminus SDRV SN {csensor-cdiff/2}
@@ -60,6 +63,11 @@ cloadp AOUTP 0 1p
 cloadn AOUTN 0 1p
 xbits  bits_load BITS VDDD 0 sg13g2_inv_1
 
+* ------------------------------------------------------------------ Cf reference
+* One Cf unit with both plates grounded gives the corner's Cf value (two units a
+* side), since the extracted core renumbers its own units.
+xcfref  0 0 cap_cmim w=12.86u l=12.86u
+
 .tran 20n {tstop} uic
 .meas tran idda avg i(vdda) from={tstop-64*period} to={tstop}
 .meas tran iddd avg i(vddd) from={tstop-64*period} to={tstop}
@@ -71,9 +79,11 @@ xbits  bits_load BITS VDDD 0 sg13g2_inv_1
 .csparam cdiff_f={cdiff}
 
 .control
+* XSPICE devices cut the truncation tolerance to 1, which doubles the time points.
+set xtrtol=7
 save v(AOUTP) v(AOUTN) v(CLK) i(vdda) i(vddd)
 run
-let cf = (@c.xdut.xca.xcfp1.c1[capacitance] + @c.xdut.xca.xcfp2.c1[capacitance] + @c.xdut.xca.xcfn1.c1[capacitance] + @c.xdut.xca.xcfn2.c1[capacitance]) / 2
+let cf = 2 * @c.xcfref.c1[capacitance]
 echo "cf_f $&cf" > function.txt
 echo "vs_v $&vs_v" >> function.txt
 echo "release_s $&release_s" >> function.txt

@@ -3,13 +3,33 @@ letra-sense offset: comparator trip point against x at 0 fF
 * offset.sp  trip point of y against the sampled CDS output
 * ==============================================================================
 
+.include ../circuits/bias.spice
+.include ../circuits/delay_line.spice
+.include ../circuits/level_up.spice
+.include ../circuits/level_down.spice
+.include ../circuits/sensor_drive.spice
+.include ../circuits/ota_fc.spice
+.include ../circuits/cmfb_sc.spice
+.include ../circuits/cmfb_ct.spice
+.include ../circuits/charge_amp.spice
+.include ../circuits/cds.spice
+.include ../circuits/comparator.spice
+.include sg13g2_stdcell.spice
+.include phase_logic.inc
 .include frontend_rig.inc
 
-.param cdiff=0 yspan=30m
-.param tramp0={trelease+2*period} tramp1={trelease+22*period}
-.param tstop={trelease+23*period}
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 
-* y ramps by 1.5 mV a cycle through the integrator's capacitance
+.param vdd=3.3 vddd=1.2
+.param cdiff=0 cpar=2p yspan=30m
+.param tramp0={trelease+2*period} tramp1={trelease+14*period}
+.param tstop={trelease+15*period}
+
+* y ramps by 2.5 mV (0.83 fF) a cycle through the integrator's capacitance,
+* which reads the trip point to +-0.42 fF against the +-5 fF row
 vyp    yp_src 0 pwl(0 0 0.5u 0 {tramp} {1.1-yspan/4} {tramp0} {1.1-yspan/4} {tramp1} {1.1+yspan/4})
 ryp    yp_src YP 1k
 cyp    YP 0 20p
@@ -24,9 +44,11 @@ cyn    YN 0 20p
 .csparam stop_s={tstop}
 
 .control
+* XSPICE devices cut the truncation tolerance to 1, which doubles the time points.
+set xtrtol=7
 save YP YN DEC VDDA CLK
 run
-let cf = (@c.xca.xcfp1.c1[capacitance] + @c.xca.xcfp2.c1[capacitance] + @c.xca.xcfn1.c1[capacitance] + @c.xca.xcfn2.c1[capacitance]) / 2
+let cf = 2 * @c.xcfref.c1[capacitance]
 echo "cf_f $&cf" > offset.txt
 echo "vs_v $&vs_v" >> offset.txt
 echo "release_s $&release_s" >> offset.txt

@@ -1,8 +1,9 @@
-phases  phase generator, level shifters and BITS register
+phases  delay line, kit-cell logic, level shifters and BITS register
 * ==============================================================================
 * phases.sp  phase gaps and BITS after a supply ramp
 * ==============================================================================
 
+.include ../circuits/delay_line.spice
 .include ../circuits/phases.spice
 .include ../circuits/level_up.spice
 .include ../circuits/level_down.spice
@@ -25,6 +26,10 @@ rdda   vdda_src vdda 0.5
 vddd   vddd_src 0    pwl(0 0 5u {vddd})
 rddd   vddd_src vddd 0.5
 
+* The logic draws through its own meter, so its current can be told apart
+* from that of the delay line and the shifters.
+vlogic vddd     vddd_logic 0
+
 * CLK rises at 0.25 us plus whole microseconds
 vclk   clk_src  0    pulse(0 {vddd} 0.25u 1n 1n 499n 1u)
 rclk   clk_src  clk  100
@@ -41,7 +46,8 @@ rdec   dec_src  dec  1k
 * device under test
 * ------------------------------------------------------------------------------
 
-xphases vddd 0 clk rst_n decl bits rstl clpl stml smpl hldl initl phases
+xdelay  vddd       0 clk d1 d2 d3                                     delay_line
+xphases vddd_logic 0 d1 d2 d3 rst_n decl bits rstl clpl stml smpl hldl initl phases
 xlu_rst vddd vdda 0 rstl  rst  rstb  level_up
 xlu_clp vddd vdda 0 clpl  clp  clpb  level_up
 xlu_stm vddd vdda 0 stml  stm  stmb  level_up
@@ -72,7 +78,7 @@ xl12 initb 0 cap_cmim w=14.14u l=14.14u
 xlbits bits_load bits vddd 0 sg13g2_inv_1
 
 .save v(vdda) v(vddd) v(bits) v(rst) v(rstb) v(clp) v(clpb) v(stm) v(stmb)
-+     v(smp) v(smpb) v(hld) v(hldb) v(init) v(dec) v(decl)
++     v(smp) v(smpb) v(hld) v(hldb) v(init) v(dec) v(decl) i(vlogic)
 .tran 20n 15.5u
 
 * ------------------------------------------------------------------------------
@@ -203,6 +209,11 @@ print decl_delay_ns
 meas tran init_fall when v(init)=$&vh fall=1
 let init_release_us = init_fall * 1e6
 print init_release_us
+
+* logic supply current over the four cycles after reset
+meas tran iddd_logic avg i(vlogic) from=11.25u to=15.25u
+let iddd_ua = iddd_logic * 1e6
+print iddd_ua
 * End here, since batch mode would run the .tran or .ac line a second time.
 quit
 .endc

@@ -8,7 +8,10 @@
 xbias   VDDA VSS IBIAS VCM IBCA IBCDS IBCMP IBINT IBDAC           bias
 
 * phase generator at VDDD
-xphases VDDD VSS CLK RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL phases
+* phase_logic is the synthesised logic, which every deck supplies. The delay
+* line's taps are its clocks.
+xdelay  VDDD VSS CLK D1 D2 D3                                     delay_line
+xlogic  VDDD VSS D1 D2 D3 RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL phase_logic
 
 * one shifter for each distinct pair of edges
 xlu_rst VDDD VDDA VSS RSTL  RST  RSTB                             level_up
@@ -21,7 +24,7 @@ xld     VDDA VDDD VSS DEC   DECL                                  level_down
 
 * front end
 xdrive  VDDA VSS VS SDRV SP SN CLP CLPB STM STMB                  sensor_drive
-xca     VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB SMP SMPB HLD HLDB charge_amp
+xca     VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB                     charge_amp
 xcds    VDDA VSS CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB cds
 
 * delta modulator

@@ -56,8 +56,8 @@ this project that covers it.
      - τ ≤ 50 ns does not follow from fu ≥ 40 MHz at β = 0.064 with the OTA input capacitance included.
      - degrades settling margin
      - ota_fc is sized for fu of at least 50 MHz into 2 pF at slow_cold.
-     - ca_settling row (ca_loop loop crossover of at least 3.2 MHz, a 50 ns time constant, at 2 and 5 pF); the
-       OTA's own fu was measured only by hand (dev_frontend_ota.sp: 62.5 MHz at tt, 52.5 MHz at fast_hot)
+     - ca_settling row (ca_loop loop crossover of at least 3.2 MHz, a 50 ns time constant, at 2 and 5 pF);
+       ota_unity_gain and ota_dc_gain rows (ota bench, every corner)
 
 2. Second review
 ================

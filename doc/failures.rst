@@ -2,8 +2,10 @@
 letra-sense design failures
 =============================
 
-Each failure met while the first cut was built is kept here with its cause and fix. The figures come from hand
-runs of the benches named, on the schematic, unless a section says otherwise.
+Each failure met while the design was built is kept here with its cause and fix. The figures come from hand
+runs of the benches named, on the schematic, unless a section says otherwise. The development decks named in the
+first notes (dev_*.sp) were removed once what they measured was folded into the product benches (ota.sp, dac.sp,
+dac_sweep.sp, phases.sp and the front-end benches); their figures are quoted as those decks printed them.
 
 1. Analog blocks
 ================
@@ -97,6 +99,72 @@ so the CMT diode carries 1.25 µA and the CM loop reaches unity gain at 27 to 30
 filter then left 50 to 56° of margin and rang for tens of cycles after INIT, so it is now 125 kΩ, for 72 to 75°
 (int_loop.sp). dac.sp compares each ±150 mV segment with the y = 0 segment directly, 8 µs after a 5 µs INIT.
 
+1.12 Input common mode held by stored charge
+--------------------------------------------
+
+A switched-capacitor CMFB that senses SP and SN holds the voltage across its sensing caps as it stands just after
+B1, so every charge that lands on CMC or on the inputs at B1 stays as an input common-mode offset for the rest of
+phase B. On the first cut this moved the input common mode by 31 mV at fast_hot without a dummy and by 15 mV with
+one. The CMFB of the charge amplifier is now a continuous-time block (cmfb_ct): two PMOS pairs compare SP and SN
+with VCM, each on its own 10 µA tail, and a diode at the sink density drives CMC. Its gates store no charge, so an
+injection decays. The common-mode loop keeps 57 to 61° of margin over the corners (ca_loop).
+
+1.13 Reset-switch charge at the end of the reset
+------------------------------------------------
+
+With the continuous-time CMFB the reset switches' channel charge at B1 moved the input common mode by up to 19 mV
+at the clamp opening, which the loop then restored during phase B (a hand deck of the front end with ideal phase
+edges, fast_hot, 2 pF). Half-size dummies on both sides of each switch, on the opposite phase, cancel it to
+within 1 mV.
+
+1.14 Sensor-drive edge at the clamp opening
+-------------------------------------------
+
+The switches that hold SDRV at VSS and CDRV at VS in phase A share CLP with the CDS clamp. Their gate edge kicked
+SDRV by −20 mV and the input common mode by −9 mV just as the clamp opened, and the loop restored it before the x
+sample (a copy of the parasitic point deck with the co-simulated logic, fast_hot, 2 pF). These switches only have
+to settle the sensor within phase A, so they were cut from 12 and 16 µm to 1.5 and 2 µm, and the change from the
+clamp opening to the x sample fell from 9.1 to 1.9 mV in the same deck.
+
+1.15 OTA output stage at the phase-B common mode
+------------------------------------------------
+
+With the input common mode held at VCM, the output common mode takes up the charge Vs·(Cs − Ccm), and at fast_hot
+with Ccm 10 % low it falls to about 0.75 V in phase B. There the NMOS cascodes (16/1 µm) and sinks left the
+triode edge close, and the sensitivity error at x was −1.1 % at 2 pF and −1.6 % at 5 pF in the hand deck of note
+1.13. Lowering the cascode gate made it worse and raising it too, so both sides of the stack were short of
+headroom. The cascodes are now 48/1 µm with the gate 0.42 V above CMREF (rppd of 80 µm), which gives −0.6 % and
+−0.85 %. The ota bench then also found 69.93 dB of DC gain at fast_hot against 70 dB. Longer cascodes did not help
+there, and the PMOS sources drawn at 45/1.5 µm instead of 30/1 µm give 71.3 dB and, with the wider cascodes,
+74.2 dB.
+
+1.16 NMOS DAC array out of saturation at 125 °C
+-----------------------------------------------
+
+The diode that sets the NMOS cascode gate of the DAC (xmnc, 8/2 µm) ran at 24 times the cascodes' current
+density, so the array drain sat at 0.14 V at fast_hot, about 4 kT/q. The weak-inversion array lost its output
+resistance there, and the active path drew about 0.5 nA more from whichever output was higher: −249 aC a cycle,
+1.2 GΩ on its own (probes of the dac bench, fast_hot). xmnc is now drawn as the cascodes (0.5/1.5 µm), the array
+drain sits at 0.27, 0.41 and 0.50 V at fast_hot, tt and slow_cold, and the leak reads 9.0, 45 and 7.0 GΩ.
+
+1.17 Comparator kickback into y
+-------------------------------
+
+The y switches and the latch tail were both on HLD, so the latch fired while the y switches were still opening.
+How the kickback split between the top plate and the integrator depended on which switch turned off first, which
+moves with the level of y: −60 aC a cycle at fast_hot but +46 and +101 aC at tt and slow_cold (probes of the dac
+bench). The latch tail now follows HLD through about 5 ns of RC (rppd 0.5/192 µm and 50 fF), and the y switches
+are 0.5 µm wide. The decision at 1 mV now takes 3.6 to 5.7 ns against 20 ns.
+
+1.18 DAC bias after a supply ramp
+---------------------------------
+
+The old dac bench reached its start only through ngspice's transient fallback, with the bias sources already on,
+which left VBP pre-biased below its working point. With a true ramp VBP slews at 1 µA into about 36 pF of array
+gates, and 14.5 µs after the ramp the NMOS current was still 10 % low and the sweep error read 11 % (fast_hot). The
+dac bench now starts from an operating point at full supply with INIT asserted. The converter itself starts from
+a supply ramp in the function bench, whose start-up row holds this slew.
+
 2. Benches and the simulator
 ============================
 
@@ -161,3 +229,29 @@ then converges at every corner.
 
 A `meas` on `v(a,b)` after `reset` finds no vector, and the results of a netlist `.meas` are not vectors in the
 control section. The decks measure a `let` vector, and pass parameters to the control section with `.csparam`.
+
+3. Layout
+=========
+
+3.1 Well enclosure and latch-up spacing
+---------------------------------------
+
+The first drawing of charge_amp had only 0.3 µm of NWell around the well taps below the input pair, where the
+thick-oxide rule asks 0.62 µm (NW.e1), and a 70 µm PMOS row with taps only at its ends, so P+ sat more than
+20 µm from a well tie (LU.a). The well now reaches 0.7 µm past every tap, and an n-tap follows every third device
+(a p-tap likewise in the NMOS row).
+
+3.2 Floating dummy gate in the input pair
+-----------------------------------------
+
+A Metal1 tie spanned two of the three points of the right-hand dummy, so its contact had no metal above it. DRC
+flagged Cnt.h, M1.c and M1.c1, and LVS found 22 PMOS against 21 with TAIL, TAILP and TAILN unmatched. The tie now
+spans all three.
+
+3.3 Coupling from the track order
+---------------------------------
+
+Tracks in alphabetical order put RSTB beside SN (14.0 fF against 3.3 fF to SP) and CAN beside CAP (21 fF). A first
+reordering that put each output beside its virtual ground added 29 to 31 fF across each Cf (6 %). Each virtual
+ground now lies between VSS and an empty track, with the reset phases and the outputs away from it. RSTB couples
+2.9 and 2.6 fF to SP and SN, and SP to CAN is 9.0 fF (signoff extract).

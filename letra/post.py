@@ -93,19 +93,23 @@ def frontend(folder):
 
 
 def parasitic(folder):
+    """Sensitivity change from 2 to 5 pF, and the input common-mode change from B2 to the x sample."""
     _, points = read_values(folder / "parasitic.txt")
+    if len(points) != 4 or any(len(point) != 4 for point in points):
+        raise MeasureError("four points of (Cpar, C+ - C-, x, input CM change) expected")
     slopes = {}
-    for cpar in sorted({point[0] for point in points if len(point) == 3}):
-        pair = sorted((point[1], point[2]) for point in points if len(point) == 3 and point[0] == cpar)
+    for cpar in sorted({point[0] for point in points}):
+        pair = sorted((point[1], point[2]) for point in points if point[0] == cpar)
         if len(pair) != 2 or pair[0][0] == pair[1][0]:
             raise MeasureError(f"two sensor values expected at {cpar:g} F")
         slopes[cpar] = (pair[1][1] - pair[0][1]) / (pair[1][0] - pair[0][0])
-    if len(slopes) != 2 or len(points) != 4:
-        raise MeasureError("two parasitic values of two points each expected")
+    if len(slopes) != 2:
+        raise MeasureError("two parasitic values expected")
     low, high = (slopes[key] for key in sorted(slopes))
     change = measure.relative_error_pct(high, low)
+    input_cm = measure.worst(point[3] for point in points)
     return {"sensitivity_2p_mv_ff": low * 1e-12, "sensitivity_5p_mv_ff": high * 1e-12,
-            "sensitivity_change_pct": abs(change)}
+            "sensitivity_change_pct": abs(change), "input_cm_change_mv": abs(input_cm) * 1e3}
 
 
 def offset(folder):

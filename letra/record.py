@@ -42,15 +42,18 @@ def sim(log, names):
 
 
 def samples(values_csv, row):
-    """Every value of one row from a signoff values.csv."""
-    numbers = []
+    """Every value of one row from a signoff values.csv, with the row's unit."""
+    numbers, units = [], set()
     for line in Path(values_csv).read_text().splitlines()[1:]:
         words = line.split(",")
         if words and words[0] == row:
             numbers.append(float(words[2]))
+            units.add(words[3])
     if len(numbers) < 2:
         raise MeasureError(f"{values_csv}: fewer than two values of {row}")
-    return numbers
+    if len(units) != 1:
+        raise MeasureError(f"{values_csv}: {row} has units {sorted(units)}")
+    return numbers, units.pop()
 
 
 def write_corners(log, out):
@@ -65,13 +68,15 @@ def write_corners(log, out):
     Path(out).write_text("\n".join(lines) + "\n")
 
 
-def write_mc(values_csv, out, row="offset"):
-    numbers = samples(values_csv, row)
-    mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
-    lines = [".. Written by python3 -m letra.record mc from a signoff values.csv (make mc).", "",
-             f"{len(numbers)} mismatch samples of the {row} row at tt, schematic: mean {mean:.3g} fF, sigma {sigma:.3g} fF,",
-             f"mean - 3 sigma {mean - 3 * sigma:.3g} fF, mean + 3 sigma {mean + 3 * sigma:.3g} fF.", "",
-             "Samples in fF: " + ", ".join(f"{number:.3g}" for number in numbers) + "."]
+def write_mc(values_csv, out, rows=("offset", "dac_sweep_mismatch")):
+    lines = [".. Written by python3 -m letra.record mc from a signoff values.csv (make mc)."]
+    for row in rows:
+        numbers, unit = samples(values_csv, row)
+        mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
+        lines += ["", f"{len(numbers)} mismatch samples of the {row} row at tt: mean {mean:.3g} {unit}, "
+                  f"sigma {sigma:.3g} {unit},",
+                  f"mean - 3 sigma {mean - 3 * sigma:.3g} {unit}, mean + 3 sigma {mean + 3 * sigma:.3g} {unit}.", "",
+                  f"Samples in {unit}: " + ", ".join(f"{number:.3g}" for number in numbers) + "."]
     Path(out).write_text("\n".join(lines) + "\n")
 
 

@@ -2,6 +2,8 @@
 # test_post.py  bench figures from synthetic run files
 # ==============================================================================
 
+import os
+
 import numpy as np
 import pytest
 
@@ -86,25 +88,32 @@ def test_frontend_refuses_garbled(tmp_path):
         post.frontend(tmp_path)
 
 
+PARASITIC_ROWS = ["point 2e-12 -50e-15 -0.150 0.4e-3", "point 2e-12 50e-15 0.150 -2.1e-3",
+                  "point 5e-12 -50e-15 -0.1485 1.0e-3", "point 5e-12 50e-15 0.1485 0.2e-3"]
+
+
 @pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
 def test_parasitic_change_in_both_orders(tmp_path, order):
-    rows = ["point 2e-12 -50e-15 -0.150", "point 2e-12 50e-15 0.150",
-            "point 5e-12 -50e-15 -0.1485", "point 5e-12 50e-15 0.1485"]
-    (tmp_path / "parasitic.txt").write_text("\n".join(rows[index] for index in order) + "\n")
+    (tmp_path / "parasitic.txt").write_text("\n".join(PARASITIC_ROWS[index] for index in order) + "\n")
     figures = post.parasitic(tmp_path)
     assert figures["sensitivity_2p_mv_ff"] == pytest.approx(3.0)
     assert figures["sensitivity_change_pct"] == pytest.approx(1.0)
+    # the worst input common-mode change is the -2.1 mV one, as a magnitude
+    assert figures["input_cm_change_mv"] == pytest.approx(2.1)
 
 
 def test_parasitic_rise_reads_as_magnitude(tmp_path):
-    rows = ["point 2e-12 -50e-15 -0.150", "point 2e-12 50e-15 0.150",
-            "point 5e-12 -50e-15 -0.153", "point 5e-12 50e-15 0.153"]
+    rows = ["point 2e-12 -50e-15 -0.150 0", "point 2e-12 50e-15 0.150 0",
+            "point 5e-12 -50e-15 -0.153 0", "point 5e-12 50e-15 0.153 0"]
     (tmp_path / "parasitic.txt").write_text("\n".join(rows) + "\n")
-    assert post.parasitic(tmp_path)["sensitivity_change_pct"] == pytest.approx(2.0)
+    figures = post.parasitic(tmp_path)
+    assert figures["sensitivity_change_pct"] == pytest.approx(2.0)
+    assert figures["input_cm_change_mv"] == 0
 
 
-def test_parasitic_refuses_missing_point(tmp_path):
-    rows = ["point 2e-12 -50e-15 -0.150", "point 2e-12 50e-15 0.150", "point 5e-12 50e-15 0.1485"]
+@pytest.mark.parametrize("rows", [PARASITIC_ROWS[:3], [row.rsplit(" ", 1)[0] for row in PARASITIC_ROWS],
+                                  PARASITIC_ROWS[:3] + ["point 5e-12 50e-15 0.1485 nan"]])
+def test_parasitic_refuses_missing_or_garbled_point(tmp_path, rows):
     (tmp_path / "parasitic.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError):
         post.parasitic(tmp_path)
@@ -143,3 +152,101 @@ def test_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "function"]) == 1
     assert post.main(["post", "nobench"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Front-end points, with a stand-in for ngspice
+# ------------------------------------------------------------------------------
+
+FAKE_NGSPICE = r'''#!/usr/bin/env python3
+import re, sys
+deck = open(sys.argv[-1]).read()
+cdiff, cpar = (float(value) for value in re.search(r"\.param cdiff=(\S+) cpar=(\S+)", deck).groups())
+if cdiff == 0 and "STOP" in open("../mode").read():
+    print("doAnalyses: TRAN:  Timestep too small; time = 3.5e-06")
+    sys.exit(1)
+gain = 3e12 * (1 - 0.01 * (cpar > 3e-12))
+if "GARBLE" in open("../mode").read():
+    gain = float("nan")
+with open("point.txt", "w") as out:
+    out.write(f"x_v = {gain * cdiff:.10e}\ncm_change_v = {cdiff * 1e10:.10e}\n")
+    out.write("cf_f = 5.0000000000e-13\nsource_v = 1.5000000000e+00\n")
+'''
+
+
+@pytest.fixture
+def point_rig(tmp_path, monkeypatch):
+    from letra import points
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "phase_logic.vvp").write_text("")
+    (tmp_path / "logic.inc").write_text('.model core d_cosim sim_args=["$ROOT/build/rtl/phase_logic.vvp"]\n')
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "mode").write_text("")
+    monkeypatch.setattr(points, "ROOT", tmp_path)
+    monkeypatch.setattr(points, "LOGIC", tmp_path / "logic.inc")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return points, run
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_points_frontend_figures(point_rig, capsys):
+    points, run = point_rig
+    assert points.main(["points", "frontend"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["sensitivity_mv_ff"] == pytest.approx(3.0)
+    assert figures["sensitivity_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    # the deck of each point links the compiled logic under a lower-case name
+    assert 'sim_args=["./phase_logic.vvp"]' in (run / "frontend_0" / "point.sp").read_text()
+    assert (run / "frontend_0" / "phase_logic.vvp").is_symlink()
+
+
+def test_points_parasitic_figures(point_rig, capsys):
+    points, _ = point_rig
+    assert points.main(["points", "parasitic"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["sensitivity_change_pct"] == pytest.approx(1.0)
+    # 50 fF at 1e10 V/F is 0.5 mV of input common-mode change
+    assert figures["input_cm_change_mv"] == pytest.approx(0.5)
+
+
+def test_points_fail_on_a_stopped_point(point_rig, capsys):
+    points, run = point_rig
+    (run / "mode").write_text("STOP")
+    assert points.main(["points", "frontend"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "Timestep too small" in captured.err
+
+
+def test_points_fail_without_signoff_files(point_rig, monkeypatch, capsys):
+    points, _ = point_rig
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert points.main(["points", "frontend"]) == 1
+    assert points.main(["points", "nobench"]) == 2
+
+
+def test_points_fail_without_compiled_logic(point_rig, capsys):
+    points, _ = point_rig
+    (points.ROOT / "build" / "rtl" / "phase_logic.vvp").unlink()
+    assert points.main(["points", "parasitic"]) == 1
+    assert "make rtl" in capsys.readouterr().err
+
+
+def test_points_fail_on_a_garbled_point(point_rig, capsys):
+    points, run = point_rig
+    (run / "mode").write_text("GARBLE")
+    assert points.main(["points", "parasitic"]) == 1
+    assert "no finite value" in capsys.readouterr().err

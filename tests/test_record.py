@@ -36,16 +36,20 @@ def test_summaries_refuse_empty_and_figureless(tmp_path):
 def test_mc_statistics(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\noffset,tt 2,3.0,fF,schematic\n"
-                      "other,tt,9.0,fF,schematic\n")
+                      "other,tt,9.0,fF,schematic\nsweep,tt 1,-0.5,%,schematic\nsweep,tt 2,0.5,%,schematic\n")
     out = tmp_path / "mc.rst"
-    record.write_mc(values, out)
+    record.write_mc(values, out, rows=("offset", "sweep"))
     text = out.read_text()
     assert "mean 2 fF" in text and "sigma 1.41 fF" in text and "mean + 3 sigma 6.24 fF" in text
+    assert "mean 0 %" in text and "mean - 3 sigma -2.12 %" in text
 
 
-def test_mc_needs_two_samples(tmp_path):
+def test_mc_needs_two_samples_of_one_unit(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\n")
+    with pytest.raises(MeasureError):
+        record.samples(values, "offset")
+    values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\noffset,tt 2,1.0,mV,schematic\n")
     with pytest.raises(MeasureError):
         record.samples(values, "offset")
 

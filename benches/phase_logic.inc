@@ -1,0 +1,43 @@
+* ==============================================================================
+* phase_logic.inc  phase logic RTL co-simulated between bridges
+* ==============================================================================
+* The kit flip-flops stop the transient at logic edges (a Newton overshoot that
+* the PSP model answers with NaN), so the whole-circuit and loop-free decks run
+* the logic's SystemVerilog in Icarus instead. The delay line and the shifters
+* stay transistors. `make rtl` builds the compiled design.
+
+.subckt phase_logic VDDD VSS D1 D2 D3 RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL
+
+* input loads of the kit cells that the RTL replaces
+cd1    D1    VSS  8.7f
+cd2    D2    VSS  5.9f
+cd3    D3    VSS  14.7f
+crstn  RST_N VSS  5.1f
+cdecl  DECL  VSS  1.4f
+
+* Digital nets carry a dig_ prefix, since ngspice folds node names to lower
+* case and the analog names would otherwise collide.
+ain    [D1 D2 D3 RST_N DECL] [dig_d1 dig_d2 dig_d3 dig_rst_pin dig_dec] logic_in
+
+* Icarus sets every input to 0 before its processes start, so an RST_N that is
+* low from time zero gives no falling edge, and the flip-flops would stay
+* unknown until the first D3 edge. A 1 ns pulse on the digital RST_N supplies
+* the edge that the kit flip-flop's level-sensitive reset does not need.
+vpor   por   VSS  pwl(0 {vddd} 1n {vddd} 1.001n 0)
+apor   [por] [dig_por] logic_in
+aor    [dig_rst_pin dig_por] dig_rst_n logic_or
+acore  [dig_d1 dig_d2 dig_d3 dig_rst_n dig_dec]
++      [dig_rst dig_clp dig_stm dig_smp dig_hld dig_init dig_bits] logic_rtl
+aout   [dig_rst dig_clp dig_stm dig_smp dig_hld dig_init dig_bits]
++      [RSTL CLPL STML SMPL HLDL INITL BITS] logic_out
+
+* Bridge delays default to 1 ns, half a phase gap, so they are set to what the
+* kit gates would give. The outputs swing to the corner's VDDD, not to the
+* VDDD node, which only matters in the first half microsecond, before VDDA
+* starts to rise.
+.model logic_or  d_or rise_delay=1p fall_delay=1p
+.model logic_in  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_logic.vvp"] delay=50p
+.model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=150p t_fall=150p
+
+.ends phase_logic

@@ -178,22 +178,23 @@ same state without the fallback.
 2.2 Time step too small at logic edges
 --------------------------------------
 
-The whole-circuit and loop-free decks stop with "timestep too small" at a logic edge, most often naming node vdda
-and sometimes the latch node of the SMP shifter. The step falls to 2.5e-20 s, so Newton fails at any step size.
-The stops came during the supply ramp (0.23 µs to 2.9 µs), at the first clock edge in reset, at the edge after
-the reset release (10.507 µs in the function deck, 3.507 µs in the loop-free decks), and at A1 edges tens of cycles
-later (33.5 µs to 91.5 µs). Each block, and the phase generator with its six shifters for 80 µs (phases.sp), ran
-cleanly alone. Trapezoidal integration, a tighter truncation tolerance, a 100 GΩ or 1 TΩ shunt on every node,
-absolute current tolerances from 10 pA to 1 nA, a 1 mΩ supply source, KLU and more Newton iterations each moved the
-stop to another edge without removing it. Gear held at first order passed the early edges but took about four
-times the CPU, and with reltol = 1e-3 it still stopped at 7.5 µs. The cause is not found.
+The whole-circuit and loop-free decks stopped with "timestep too small" at logic edges: during the supply ramp,
+at the first clock edge in reset, at the edge after the reset release, and at A1 edges tens of cycles later. The
+step fell to 2.5e-20 s, and the node named in the message was stale. The cause was found by logging every
+device's terminal voltages at the failing point of the frontend deck at tt (+50 fF, 3.507 µs): at the logic edge
+a Newton iterate overshoots inside the kit flip-flops (nodes at +15 to +25 V, then megavolts elsewhere), the PSP
+model, which has no voltage limiting, returns NaN there, and ngspice starts every retry at a smaller step from
+that NaN iterate, so no step size recovers. Restarting from the last good point with every node fixed by `.ic`
+ran through the same edge. Option changes only moved the stop (a 1 or 2 ns step limit, reltol 1e-3, KLU,
+trapezoidal integration, cshunt of 0.1 or 1 fF), and a cshunt of 10 fF on every node, which ran everything,
+distorts every latch and kit cell.
 
-The benches now bring VDDD up before VDDA, so the shifters never see a floating input, feed both supplies through
-0.5 Ω with 1 nF of decoupling, and run Gear with reltol = 1e-4 and abstol = 10 pA. With these the function deck
-runs its 110 µs at tt and fast_hot and stops at 61.5 µs at slow_cold. The loop-free decks release RST_N between
-clock edges (3.25 µs), and still stop at tt and slow_cold. The function deck releases RST_N at 10 µs, on a clock
-edge, because a release at 10.25 µs stopped it at 10.507 µs. These settings were found by trial, not by a cause,
-and every run that still stops is listed in signoff/pending.
+The logic (reset synchroniser, phase decode, BITS register) is now SystemVerilog (rtl/phase_logic.sv), which
+the whole-circuit and loop-free decks co-simulate through d_cosim and Icarus between adc_bridge and dac_bridge
+models, while the delay line and the level shifters stay transistors. The kit-cell netlist of the logic is
+simulated only in the phases bench, alone with the delay line and the shifters, where it has never stopped. With
+this, the function deck ran its 107 µs at tt, slow_cold and fast_hot, the frontend and parasitic benches every
+point at every corner, and the offset bench all 10 samples, on the schematic core (`signoff sim` of each bench).
 
 2.3 The output step caps the time step
 --------------------------------------
@@ -229,6 +230,40 @@ then converges at every corner.
 
 A `meas` on `v(a,b)` after `reset` finds no vector, and the results of a netlist `.meas` are not vectors in the
 control section. The decks measure a `let` vector, and pass parameters to the control section with `.csparam`.
+
+2.8 Co-simulation traps
+-----------------------
+
+Any XSPICE device makes ngspice cut trtol to 1, which doubled the time points, so every co-simulated deck sets
+`xtrtol=7`. The bridges' default delay of 1 ns would take half a phase gap, so the input bridge is set to 1 ps,
+d_cosim to 50 ps and the output ramps to 150 ps. A second `reset` after a d_cosim run left ngspice asleep, so the
+frontend and parasitic benches run one ngspice process a point (letra.points). ngspice folds node names to lower
+case, so the digital nets carry a dig_ prefix.
+
+2.9 Co-simulated flip-flops unknown after power-up
+--------------------------------------------------
+
+Icarus sets every input to 0 before its processes start, so an RST_N that is low from time zero gave no falling
+edge, and RST, CLP and INIT sat at 0 V (not in reset) for the first 2.5 µs of every deck. The co-simulation
+include ORs a 1 ns pulse onto the digital RST_N, which gives the edge that the kit flip-flop's level-sensitive
+reset does not need.
+
+2.10 Cf of the extracted core
+-----------------------------
+
+The benches read Cf from the schematic's four units (`@c.xca.xcfp1.c1[capacitance]` and its siblings), which the
+extracted core renumbers, so every run on it was voided after its transient. Each front-end deck now holds one
+more Cf unit with both plates grounded and reads Cf as twice its value at the corner.
+
+2.11 Time step too small in the supply ramp on the extracted core
+-----------------------------------------------------------------
+
+With the extracted charge amplifier, the function deck and one frontend point (0 fF) stopped with "timestep too
+small" at 1.1 µs at slow_cold, in the supply ramp with VDDA at about 1.2 V (CI run of commit bbab894). The same
+deck with the schematic core ran through, and so did the extracted one with its coupling capacitors removed, with
+its four resistor-body nets tied to VSS, or with a ramp ending at 1.8 or 2.2 µs instead of 2 µs. This is the
+Newton overshoot of note 2.2, met at a bias start-up point instead of a logic edge, and it is not mended. The
+ramp now ends at 1.8 µs, and the first 4 µs of every deck at every corner and offset sample ran through with it.
 
 3. Layout
 =========

@@ -64,15 +64,18 @@ The two commands are:
 
 | Command               | What it does                                                                          |
 |-----------------------|---------------------------------------------------------------------------------------|
-| `make sim CORNER=tt`  | Runs the whole converter for 100 cycles at the bench sensor (C+ − C− = +50 fF) and prints the level in mV and fF, averaged over the last 64 cycles, and the sensitivity. CORNER is tt, slow_cold or fast_hot. |
-| `make test`           | Runs the measurement tests (pytest), then `signoff run signoff/letra.toml` whole, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. |
+| `make sim CORNER=tt`  | Builds the logic and the core layout, runs the whole converter for 100 cycles at the bench sensor (C+ − C− = +50 fF) and prints the level in mV and fF, averaged over the last 64 cycles, and the sensitivity. CORNER is tt, slow_cold or fast_hot. |
+| `make test`           | Runs the measurement tests (pytest), then `signoff run` whole on signoff/letra.toml and on signoff/charge_amp.toml, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. |
 
-`make corners` and `make mc` (30 fixed-seed mismatch samples of the offset bench) record their results in doc/.
-`.ci/run` installs what the project uses and runs `make test`.
+`make layout` draws the charge-amplifier core into build/gds/charge_amp.gds and writes doc/charge_amp_layout.png.
+`make mc` runs 30 fixed-seed mismatch samples of the offset and DAC sweep benches, `make crossings` runs the short
+block benches at the crossings of the ranges, and `make corners` runs the front end and the whole converter at the
+three corners; each records its result in doc/, failures too. `.ci/run` installs what the project uses and runs
+`make test`.
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog
+and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 3. Ports
 
@@ -93,11 +96,16 @@ The top level `letra` (circuits/letra.spice) has these ports.
 
 ## 4. Contents
 
+The folders hold the following.
+
 | Folder     | Contents                                                                              |
 |------------|---------------------------------------------------------------------------------------|
 | circuits/  | One SPICE subcircuit a block on sg13_hv MOS, cap_cmim and rppd, and the top level     |
-| benches/   | ngspice decks that the sign-off configuration runs                                    |
-| letra/     | Python measurement code used by the benches' post scripts, and the record writer     |
-| tests/     | pytest tests of the measurement code                                                   |
-| signoff/   | Sign-off configuration, the copy of the locked limits, and the pending list            |
-| doc/       | Design review, design failures, simulation cost and recorded runs                     |
+| rtl/       | The logic (reset synchroniser, phase decode, BITS register) in SystemVerilog          |
+| layout/    | The drawing script of the charge-amplifier core (kit KLayout PCells)                 |
+| benches/   | ngspice decks that the sign-off configurations run, and the logic's co-simulation include |
+| letra/     | Python measurement code used by the benches' post scripts, the point runner and the record writer |
+| tests/     | pytest tests of the measurement code, and the planted faults                          |
+| signoff/   | Sign-off configurations, the copies of the locked limits, and the pending list        |
+| sweeps/    | The crossings configuration that `make crossings` runs                                |
+| doc/       | Design review, design failures, simulation cost, recorded runs and the layout plot    |

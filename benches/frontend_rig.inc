@@ -6,11 +6,10 @@
 * logic, y, and the parameters vdd, vddd, cdiff and cpar.
 
 .param vs=1.5 csensor=1p
-.param tramp=1.8u trelease=3.25u period=1u
+.param tramp=2u trelease=3.25u period=1u
 
 * ------------------------------------------------------------------ supplies
-* VDDD first, then VDDA and VS, so the shifters never see a floating input. A
-* ramp to 2 us stopped ngspice at 1.1 us at slow_cold (design failure note 2.11).
+* VDDD first, then VDDA and VS, so the shifters never see a floating input
 vdda   vdda_src 0 pwl(0 0 0.5u 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
 cdeca  VDDA 0 1n

@@ -27,14 +27,13 @@ letra-sense function: whole converter, 100 cycles at the bench sensor
 
 .param vdd=3.3 vddd=1.2
 .param vs=1.5 cdiff=50f csensor=1p cpar=2p
-.param tramp=1.8u trelease={tramp+5u} period=1u cycles=100
+.param tramp=2u trelease={tramp+5u} period=1u cycles=100
 .param tstop={trelease+cycles*period}
 
 * ------------------------------------------------------------------ supplies
-* VDDD comes up in the first half microsecond, then VDDA and VS by 1.8 us, so
-* the shifters never see a floating input. RST_N stays low 5 us after that, as
-* the port rule asks, and rises with a falling clock edge. A ramp to 2 us
-* stopped ngspice at 1.1 us at slow_cold (design failure note 2.11).
+* VDDD comes up in the first half microsecond, then VDDA and VS by 2 us, so the
+* shifters never see a floating input. RST_N stays low 5 us after that, as the
+* port rule asks, and rises with a falling clock edge.
 vdda   vdda_src 0 pwl(0 0 0.5u 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
 cdeca  VDDA 0 1n

@@ -262,8 +262,10 @@ With the extracted charge amplifier, the function deck and one frontend point (0
 small" at 1.1 µs at slow_cold, in the supply ramp with VDDA at about 1.2 V (CI run of commit bbab894). The same
 deck with the schematic core ran through, and so did the extracted one with its coupling capacitors removed, with
 its four resistor-body nets tied to VSS, or with a ramp ending at 1.8 or 2.2 µs instead of 2 µs. This is the
-Newton overshoot of note 2.2, met at a bias start-up point instead of a logic edge, and it is not mended. The
-ramp now ends at 1.8 µs, and the first 4 µs of every deck at every corner and offset sample ran through with it.
+Newton overshoot of note 2.2, met at a bias start-up point instead of a logic edge, and it is not mended. A ramp
+ending at 1.8 µs ran the first 4 µs of every deck through, but it also moved the clock against the fixed sample
+times of the loop-free decks (the clamp opening fell outside the frontend's window, and the offset ramp missed
+the trip point). The benches now simulate the schematic core (note 3.4) with the 2 µs ramp again.
 
 3. Layout
 =========
@@ -290,3 +292,15 @@ Tracks in alphabetical order put RSTB beside SN (14.0 fF against 3.3 fF to SP) a
 reordering that put each output beside its virtual ground added 29 to 31 fF across each Cf (6 %). Each virtual
 ground now lies between VSS and an empty track, with the reset phases and the outputs away from it. RSTB couples
 2.9 and 2.6 fF to SP and SN, and SP to CAN is 9.0 fF (signoff extract).
+
+3.4 Reset lines coupled to one output
+-------------------------------------
+
+In the CI run of commit 8371b7f, with the extracted core in every bench, the function level read 63.7 fF at tt
+instead of about 50 fF. A hand deck of the front end with ideal phase edges gave x = 177.8 mV at +50 fF with the
+extracted core against 149.6 mV with the schematic, and 149.6 mV again with the extracted core's coupling
+capacitors removed. Removing them in groups pointed at the capacitors between the outputs and the reset lines
+and between the two outputs: CAN to RSTB is 17.5 fF against 5.6 fF for CAP, CAN to RST 3.6 fF against 5.2 fF, and
+CAN to CAP 23.8 fF, with CAP to IB 10.7 fF as a smaller term. The reset lines must run symmetrically to both
+outputs, and away from them. Until the core is rerouted, the front-end benches simulate its schematic, and the
+extracted core is judged only by signoff/charge_amp.toml.

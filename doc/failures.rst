@@ -302,5 +302,12 @@ extracted core against 149.6 mV with the schematic, and 149.6 mV again with the 
 capacitors removed. Removing them in groups pointed at the capacitors between the outputs and the reset lines
 and between the two outputs: CAN to RSTB is 17.5 fF against 5.6 fF for CAP, CAN to RST 3.6 fF against 5.2 fF, and
 CAN to CAP 23.8 fF, with CAP to IB 10.7 fF as a smaller term. The reset lines must run symmetrically to both
-outputs, and away from them. Until the core is rerouted, the front-end benches simulate its schematic, and the
-extracted core is judged only by signoff/charge_amp.toml.
+outputs, and away from them.
+
+The core was rerouted. Each output and each virtual ground now runs between two supply tracks, with the reset
+lines and bias nets outside them, in the channels and on the Metal4 buses; every reset switch and dummy sits
+between its own taps, so no gate contact lies beside the other side's output strip; transistors sit at the top of
+their row, so a short switch no longer runs its drops past a tall neighbour; and the virtual-ground strip of each
+switch rises on Metal4 instead of running between two output drops. CAN to CAP fell to 2.4 fF, CAN and CAP to RSTB
+to 1.4 fF each, and the capacitance across each Cf to 4.1 and 4.4 fF. In the same hand deck x is 148.5 mV at tt
+(−0.7 % from the schematic) and 164.2 mV at fast_hot (−0.7 %), and the core area grew from 14,586 to 18,297 µm².

@@ -20,11 +20,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CIRCUITS = os.path.join(ROOT, "circuits")
 PORTS = ["VDDA", "VSS", "SP", "SN", "CAP", "CAN", "VCM", "IB", "RST", "RSTB"]
 
-# Track and bus order. The virtual grounds lie between VSS and an empty
-# track, so that no signal couples into one side only; next to an output they
-# would each add about 30 fF to Cf.
-BLANK = "-"
-TRACK_ORDER = ["VDDA", "RST", "RSTB", "CAN", "CAP", "IB", "VCM", BLANK, "SP", "VSS", "SN", BLANK]
+# Track and bus order. Each output and each virtual ground lies between two
+# supply tracks, and the reset phases and bias nets stay outside them, so that
+# both halves see the same neighbours. A supply listed more than once is a
+# shield, drawn in every channel that carries an output or a virtual ground.
+# An output beside its own virtual ground would add about 30 fF to Cf.
+QUIET = ("VDDA", "VSS")
+SENSITIVE = ("CAN", "CAP", "SP", "SN")
+TRACK_ORDER = ["RST", "RSTB", "VDDA", "CAN", "VSS", "CAP", "VDDA", "IB", "VCM",
+               "VDDA", "SP", "VSS", "SN", "VDDA"]
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -212,16 +216,22 @@ class Mos(Item):
         self.gate_net = gate
         self.well = bulk if self.kind == "pmosHV" else None
         self.bulk = bulk
+        self.switch = False
 
     def draw(self, canvas, x, y):
         canvas.pcell(self.kind, self.params, x, y)
         pins = []
         top = y + self.finger
 
-        # source and drain drops from the top of each strip
+        # source and drain drops from the top of each strip. A switch's virtual
+        # ground rises on Metal4, because on Metal2 it would run between the two
+        # output drops and add 1.5 to 2 fF to Cf.
         for strip, net in zip(self.strips, self.nets):
             canvas.box("Metal1", x + strip - PAD / 2, top - 0.5, x + strip + PAD / 2, top)
-            pins.append((x + strip, top - 0.25, net, "up"))
+            if self.switch and net in ("SP", "SN"):
+                pins.append((x + strip, top - 0.25, net, "up", "Metal1 to Metal4"))
+            else:
+                pins.append((x + strip, top - 0.25, net, "up"))
 
         # gate bar and its contact beyond the last strip
         contact = x + self.active.right + 0.60
@@ -439,7 +449,9 @@ class Row:
             if isinstance(item, Gap):
                 cursor += item.width
                 continue
-            for pin in item.draw(canvas, cursor, y):
+            # transistors sit at the row top to keep their drops short
+            lift = self.height - item.height if isinstance(item, Mos) else 0.0
+            for pin in item.draw(canvas, cursor, y + lift):
                 pins.append(pin if len(pin) == 5 else pin + ("Metal1",))
             if item.well:
                 wells.setdefault(item.well, []).append((cursor, cursor + item.extent))
@@ -453,41 +465,56 @@ class Row:
         return pins
 
 
-def net_rank(net):
-    return (TRACK_ORDER.index(net), "") if net in TRACK_ORDER else (len(TRACK_ORDER), net)
-
-
 def channel_nets(pins):
+    """Tracks of one channel as (slot, net), slot being the place in
+    TRACK_ORDER; nets outside the order follow with slot None."""
     nets = {pin[2] for pin in pins}
-    if nets & {"SP", "SN"}:
-        nets.add(BLANK)
-    return [n for n in TRACK_ORDER if n in nets] + sorted(nets - set(TRACK_ORDER))
+    shielded = bool(nets & set(SENSITIVE))
+    tracks = []
+    for slot, net in enumerate(TRACK_ORDER):
+        if (shielded and net in QUIET) or (net in nets and net not in [n for _, n in tracks]):
+            tracks.append((slot, net))
+    return tracks + [(None, net) for net in sorted(nets - set(TRACK_ORDER))]
 
 
 def route_channel(canvas, pins, base):
-    """Drop every pin to its net's track in the channel that starts at base.
-    Return each net's track height and extent; the tracks are drawn later."""
-    nets = channel_nets(pins)
-    tracks = {net: base + 0.6 + k * TRACK_PITCH for k, net in enumerate(nets) if net != BLANK}
+    """Drop every pin to its net's first track in the channel that starts at
+    base. Return each track's height and extent; the tracks are drawn later."""
+    tracks = {key: base + 0.6 + k * TRACK_PITCH for k, key in enumerate(channel_nets(pins))}
+    first = {}
+    for key in tracks:
+        first.setdefault(key[1], key)
     for x, y, net, side, layer in pins:
-        ty = tracks[net]
+        ty = tracks[first[net]]
         if layer == "Metal1":
             canvas.via("Metal1", "Via1", "Metal2", x, y)
             canvas.box("Metal2", x - STUB / 2, min(y, ty) - 0.2, x + STUB / 2, max(y, ty) + 0.2)
             canvas.via("Metal2", "Via2", "Metal3", x, ty)
+        elif layer == "Metal1 to Metal4":
+            canvas.via("Metal1", "Via1", "Metal2", x, y)
+            canvas.via("Metal2", "Via2", "Metal3", x, y)
+            canvas.via("Metal3", "Via3", "Metal4", x, y)
+            canvas.box("Metal4", x - STUB / 2, min(y, ty) - 0.2, x + STUB / 2, max(y, ty) + 0.2)
+            canvas.via("Metal4", "Via3", "Metal3", x, ty)
         else:
             canvas.via("Metal5", "Via4", "Metal4", x, y)
             canvas.box("Metal4", x - STUB / 2, min(y, ty) - 0.2, x + STUB / 2, max(y, ty) + 0.2)
             canvas.via("Metal4", "Via3", "Metal3", x, ty)
-    return {net: (ty, min(p[0] for p in pins if p[2] == net) - PAD / 2,
-                  max(p[0] for p in pins if p[2] == net) + PAD / 2) for net, ty in tracks.items()}
+
+    # pinless shields run across the whole channel
+    right_edge = max(p[0] for p in pins) + PAD / 2
+    extents = {}
+    for key, ty in tracks.items():
+        xs = [p[0] for p in pins if p[2] == key[1]] if first[key[1]] == key else []
+        extents[key] = (ty, min(xs) - PAD / 2, max(xs) + PAD / 2) if xs else (ty, 0.0, right_edge)
+    return extents
 
 
 def build(canvas, rows):
     """Stack the rows with a Metal3 channel above each (and one below the
     first), then join the channels by Metal4 buses on the left."""
 
-    # dry run for the nets of each channel
+    # dry run for the tracks of each channel
     scratch = Canvas()
     ups, downs = [], []
     for row in rows:
@@ -518,31 +545,39 @@ def build(canvas, rows):
     tracks = {}
     extent = {}
     for base, channel in zip(bases, channels):
-        for net, (ty, left, right) in route_channel(canvas, channel, base).items():
-            tracks.setdefault(net, []).append(ty)
-            extent[(net, ty)] = (left, right)
+        if not channel:
+            continue
+        for key, (ty, left, right) in route_channel(canvas, channel, base).items():
+            tracks.setdefault(key, []).append(ty)
+            extent[(key, ty)] = (left, right)
 
     # buses: every port and every net in more than one channel
-    buses = [net for net in tracks if net in PORTS or len(tracks[net]) > 1]
-    buses.sort(key=net_rank)
-    for k, net in enumerate(buses):
-        bx = -3.0 - k * SPINE_PITCH
-        low, high = min(tracks[net]), max(tracks[net])
+    buses = [key for key in tracks if key[1] in PORTS or len(tracks[key]) > 1]
+    buses.sort(key=lambda key: (key[0] is None, key[0] or 0, key[1]))
+    spine = {key: -3.0 - k * SPINE_PITCH for k, key in enumerate(buses)}
+    for key in buses:
+        bx = spine[key]
+        low, high = min(tracks[key]), max(tracks[key])
         if high - low < 2.0:
             high = low + 2.0
         canvas.box("Metal4", bx - SPINE / 2, low - 0.3, bx + SPINE / 2, high + 0.3)
-        for ty in tracks[net]:
-            left, right = extent[(net, ty)]
-            canvas.box("Metal3", bx - TRACK / 2, ty - TRACK / 2, right, ty + TRACK / 2)
-            canvas.via("Metal3", "Via3", "Metal4", bx, ty)
-        if net in PORTS:
-            canvas.label(net, bx, (low + high) / 2)
-    for net, heights in tracks.items():
-        if net in buses:
-            continue
+
+    # a net with several buses joins them through every one of its tracks
+    labelled = set()
+    for key, heights in tracks.items():
+        net = key[1]
+        own = [spine[k] for k in buses if k[1] == net]
         for ty in heights:
-            left, right = extent[(net, ty)]
-            canvas.box("Metal3", left, ty - TRACK / 2, right, ty + TRACK / 2)
+            left, right = extent[(key, ty)]
+            if own:
+                canvas.box("Metal3", min(own) - TRACK / 2, ty - TRACK / 2, right, ty + TRACK / 2)
+                for bx in own:
+                    canvas.via("Metal3", "Via3", "Metal4", bx, ty)
+            else:
+                canvas.box("Metal3", left, ty - TRACK / 2, right, ty + TRACK / 2)
+        if key in buses and net in PORTS and net not in labelled:
+            labelled.add(net)
+            canvas.label(net, spine[key], (min(tracks[key]) + max(tracks[key])) / 2)
 
 
 def channel_height(nets):
@@ -581,6 +616,8 @@ def switch_items(devices):
     switches = [d for d in devices if "/" not in d["name"] and d["model"].startswith("sg13_hv")]
     pmos = [Mos(d) for d in switches if d["model"] == "sg13_hv_pmos"]
     nmos = [Mos(d) for d in switches if d["model"] == "sg13_hv_nmos"]
+    for item in pmos + nmos:
+        item.switch = True
     return pmos, nmos
 
 
@@ -607,24 +644,33 @@ def well_groups(items):
     for net, members in groups.items():
         if row:
             row.append(Gap(WELL_GAP))
-        row.append(Tap("ntap1", net))
-        for k, member in enumerate(members):
-            row.append(member)
-            if k % 3 == 2 or k == len(members) - 1:
-                row.append(Tap("ntap1", net))
+        row += tapped(members, "ntap1", net)
     return row
 
 
 def substrate_row(items):
     if any(item.bulk != "VSS" for item in items):
         raise SystemExit("charge_amp.py: every NMOS body must be on VSS")
-    row = [Tap("ptap1", "VSS")]
-    for k, item in enumerate(items):
-        row.append(item)
-        if k % 3 == 2:
-            row.append(Tap("ptap1", "VSS"))
+    return tapped(items, "ptap1", "VSS")
+
+
+def tapped(members, kind, net):
+    """Members with a tap every three devices and at both ends. A switch sits
+    between two taps of its own, because its gate contact would otherwise lie
+    beside one output's drop and not the other's."""
+    row = [Tap(kind, net)]
+    count = 0
+    for member in members:
+        if member.switch and count:
+            row.append(Tap(kind, net))
+            count = 0
+        row.append(member)
+        count += 1
+        if count == 3 or member.switch:
+            row.append(Tap(kind, net))
+            count = 0
     if not isinstance(row[-1], Tap):
-        row.append(Tap("ptap1", "VSS"))
+        row.append(Tap(kind, net))
     return row
 
 

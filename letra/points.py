@@ -154,13 +154,10 @@ def main(argv):
 
     try:
         (folder / f"{bench}.txt").write_text(summary_text(bench, rows))
-        figures = post.BENCHES[bench](folder)
     except MeasureError as error:
         print(f"{bench}: measurement failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report(bench, folder)
 
 
 if __name__ == "__main__":

@@ -130,20 +130,24 @@ def offset(folder):
 BENCHES = {"function": function, "frontend": frontend, "parasitic": parasitic, "offset": offset}
 
 
+def report(bench, folder):
+    """Print a bench's figures as 'name = value' lines; 1 when a measurement fails."""
+    try:
+        figures = BENCHES[bench](folder)
+    except MeasureError as error:
+        print(f"{bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m letra.post {{{'|'.join(BENCHES)}}} (in the run folder or with SIGNOFF_DIR)",
               file=sys.stderr)
         return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except MeasureError as error:
-        print(f"{argv[1]}: measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(argv[1], Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

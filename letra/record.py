@@ -2,6 +2,7 @@
 # record.py  bench summaries from signoff sim logs into doc tables
 # ==============================================================================
 
+import csv
 import re
 import statistics
 import sys
@@ -12,7 +13,8 @@ from letra.measure import MeasureError
 SUMMARY = re.compile(r"^(\w[\w-]*) (\w+)((?: [^:]*)?): (.*)$")
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
-ROW = re.compile(r"^row (\w+), (met|missed) on the ([\w ]+?): (.*) at (\S+)(.*)$")
+ROW = re.compile(r"^row (\w+), (met|missed) on the ([\w ]+?): (.*) at (\S+?)(?:;|$)(.*)$")
+SAMPLES = re.compile(r"3sigma of (\d+) samples")
 FAILED_RUNS = re.compile(r"^(\w[\w-]*) (\w+)[^:]*: (\d+) of (\d+) runs? failed")
 
 
@@ -41,19 +43,26 @@ def sim(log, names):
             print(f"{bench} {corner} {extra}".rstrip() + f": {name} = {low:.5g}" + (f"..{high:.5g}" if high != low else ""))
 
 
-def samples(values_csv, row):
-    """Every value of one row from a signoff values.csv, with the row's unit."""
-    numbers, units = [], set()
-    for line in Path(values_csv).read_text().splitlines()[1:]:
-        words = line.split(",")
-        if words and words[0] == row:
-            numbers.append(float(words[2]))
-            units.add(words[3])
-    if len(numbers) < 2:
-        raise MeasureError(f"{values_csv}: fewer than two values of {row}")
-    if len(units) != 1:
-        raise MeasureError(f"{values_csv}: {row} has units {sorted(units)}")
-    return numbers, units.pop()
+def statistic(values_csv, row):
+    """Mean, sigma, sample count and unit of a 3-sigma mismatch row in a signoff values.csv.
+
+    signoff writes such a row as its two bounds, mean - 3 sigma and mean + 3 sigma."""
+    bounds, units, counts, netlists = [], set(), set(), set()
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] != row:
+                continue
+            match = SAMPLES.search(record["where"])
+            if not match:
+                raise MeasureError(f"{values_csv}: {row} is not a 3-sigma row ('{record['where']}')")
+            bounds.append(float(record["value"]))
+            units.add(record["unit"])
+            netlists.add(record["netlist"])
+            counts.add(int(match[1]))
+    if len(bounds) != 2 or len(units) != 1 or len(counts) != 1 or len(netlists) != 1:
+        raise MeasureError(f"{values_csv}: {row} needs one pair of 3-sigma bounds, found {len(bounds)} values")
+    low, high = sorted(bounds)
+    return (low + high) / 2, (high - low) / 6, counts.pop(), units.pop(), netlists.pop()
 
 
 def write_corners(log, out):
@@ -71,12 +80,10 @@ def write_corners(log, out):
 def write_mc(values_csv, out, rows=("offset", "dac_sweep_mismatch")):
     lines = [".. Written by python3 -m letra.record mc from a signoff values.csv (make mc)."]
     for row in rows:
-        numbers, unit = samples(values_csv, row)
-        mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
-        lines += ["", f"{len(numbers)} mismatch samples of the {row} row at tt: mean {mean:.3g} {unit}, "
-                  f"sigma {sigma:.3g} {unit},",
-                  f"mean - 3 sigma {mean - 3 * sigma:.3g} {unit}, mean + 3 sigma {mean + 3 * sigma:.3g} {unit}.", "",
-                  f"Samples in {unit}: " + ", ".join(f"{number:.3g}" for number in numbers) + "."]
+        mean, sigma, count, unit, netlist = statistic(values_csv, row)
+        lines += ["", f"{count} fixed-seed mismatch samples of the {row} row at tt, {netlist}: mean {mean:.3g} {unit}, "
+                  f"sigma {sigma:.3g} {unit}, mean - 3 sigma {mean - 3 * sigma:.3g} {unit}, "
+                  f"mean + 3 sigma {mean + 3 * sigma:.3g} {unit}."]
     Path(out).write_text("\n".join(lines) + "\n")
 
 
@@ -86,7 +93,7 @@ def crossing_rows(log):
     for line in Path(log).read_text().splitlines():
         match = ROW.match(line)
         if match:
-            rows.append((match[5], match[1], match[2], f"{match[4]}{match[6]}".strip()))
+            rows.append((match[5], match[1], f"{match[2]} on the {match[3]}", f"{match[4]}{match[6]}".strip()))
             continue
         match = FAILED_RUNS.match(line)
         if match:

@@ -35,26 +35,30 @@ def test_summaries_refuse_empty_and_figureless(tmp_path):
 
 def test_mc_statistics(tmp_path):
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\noffset,tt 2,3.0,fF,schematic\n"
-                      "other,tt,9.0,fF,schematic\nsweep,tt 1,-0.5,%,schematic\nsweep,tt 2,0.5,%,schematic\n")
+    values.write_text('row,where,value,unit,netlist\noffset,"tt, 3sigma of 30 samples",-4.0,fF,schematic\n'
+                      'offset,"tt, 3sigma of 30 samples",8.0,fF,schematic\nother,tt,9.0,fF,schematic\n'
+                      'sweep,"tt, 3sigma of 10 samples",1.5,%,schematic\nsweep,"tt, 3sigma of 10 samples",-1.5,%,schematic\n')
+    assert record.statistic(values, "offset") == (2.0, 2.0, 30, "fF", "schematic")
+    assert record.statistic(values, "sweep") == (0.0, 0.5, 10, "%", "schematic")
     out = tmp_path / "mc.rst"
     record.write_mc(values, out, rows=("offset", "sweep"))
     text = out.read_text()
-    assert "mean 2 fF" in text and "sigma 1.41 fF" in text and "mean + 3 sigma 6.24 fF" in text
-    assert "mean 0 %" in text and "mean - 3 sigma -2.12 %" in text
+    assert "30 fixed-seed" in text and "mean 2 fF" in text and "mean + 3 sigma 8 fF" in text
+    assert "mean - 3 sigma -1.5 %" in text
 
 
-def test_mc_needs_two_samples_of_one_unit(tmp_path):
+def test_mc_refuses_a_row_without_its_two_bounds(tmp_path):
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\n")
+    values.write_text('row,where,value,unit,netlist\noffset,"tt, 3sigma of 30 samples",1.0,fF,schematic\n')
     with pytest.raises(MeasureError):
-        record.samples(values, "offset")
-    values.write_text("row,where,value,unit,netlist\noffset,tt 1,1.0,fF,schematic\noffset,tt 2,1.0,mV,schematic\n")
+        record.statistic(values, "offset")
+    values.write_text("row,where,value,unit,netlist\noffset,tt,1.0,fF,schematic\noffset,tt,2.0,fF,schematic\n")
     with pytest.raises(MeasureError):
-        record.samples(values, "offset")
+        record.statistic(values, "offset")
 
 
 CROSSINGS = """row bias_vcm, met on the schematic: 1.089 V (at least 0.99, at most 1.21) at ss_cold
+row phase_gaps, met on the schematic: 3.44 ns (at least 2) at ff_hot_low; 4 values from 3.44 to 4.14
 row bias_vcm, missed on the schematic: 1.233 V (at least 0.99, at most 1.21) at ff_passives_slow
 dac ss_cold: 1 of 1 runs failed
 """
@@ -64,9 +68,10 @@ def test_crossings_keep_misses_and_failed_runs(tmp_path):
     path = tmp_path / "crossings.log"
     path.write_text(CROSSINGS)
     rows = record.crossing_rows(path)
-    assert ("ff_passives_slow", "bias_vcm", "missed", "1.233 V (at least 0.99, at most 1.21)") in rows
-    assert ("ss_cold", "bias_vcm", "met", "1.089 V (at least 0.99, at most 1.21)") in rows
+    assert ("ff_passives_slow", "bias_vcm", "missed on the schematic", "1.233 V (at least 0.99, at most 1.21)") in rows
+    assert ("ss_cold", "bias_vcm", "met on the schematic", "1.089 V (at least 0.99, at most 1.21)") in rows
     assert ("ss_cold", "dac", "not run", "1 of 1 runs failed") in rows
+    assert ("ff_hot_low", "phase_gaps", "met on the schematic", "3.44 ns (at least 2) 4 values from 3.44 to 4.14") in rows
     out = tmp_path / "crossings.rst"
     record.write_crossings(path, out)
     assert out.read_text().count("missed") == 1

@@ -19,44 +19,53 @@ The integrator's triangle wave is the analog level, and the decisions are the bi
 ## 1. Results
 
 The table below gives the worst figure of each row over the corners tt, slow_cold (ss, 3.0 V, −40 °C, passives
-wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 3ba9a57 in a
-clean clone (`.ci/run`, 2026-12-20, 31 minutes, SIGNOFF OPEN). Every figure comes from the schematic with
-estimated wire loads.
+wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 7d98c01 in a
+clean clone (`.ci/run`, 2026-12-21, 28 minutes, SIGNOFF OPEN). A figure marked extracted core comes from a bench
+that simulates the drawn charge amplifier's extracted netlist (capacitance only) with the other blocks as
+schematics with estimated wire loads; a figure marked schematic comes from a bench without the charge amplifier.
+No figure comes from the model. Rows marked own row are the project's, not the specification's.
 
-| Row                                   | Limit            | Worst figure                  | Status        |
-|---------------------------------------|------------------|-------------------------------|---------------|
-| Level at the bench sensor, tt         | 47.5 to 52.5 fF  | 50.25 fF (150.7 mV)           | met           |
-| Level at the bench sensor, all corners| 45 to 55 fF      | 48.89 fF (fast_hot)           | open: the slow_cold run stops at 61.5 µs |
-| Start-up after RST_N                  | 20 cycles        | 8 cycles (tt), 5 (fast_hot)   | open: the slow_cold run stops |
-| Supply current, tt                    | 1.5 mA           | 0.637 mA                      | met           |
-| Sensitivity error at x                | ±5 %             | −2.58 % (fast_hot only)       | open: runs at tt and slow_cold stop |
-| Nonlinearity at x, ±50 fF             | 0.5 %            | 0.0004 % (fast_hot only)      | open: runs at tt and slow_cold stop |
-| Offset, mean ± 3σ of 10 samples       | ±5 fF            | 4 samples: −1.38 to 1.12 fF   | open: 6 samples stop |
-| Sensitivity change, 2 to 5 pF         | 1 %              | run stops in the supply ramp  | open          |
-| Charge-amplifier phase margin, sense  | 55°              | 90.2° (fast_hot, 2 pF)        | met           |
-| Charge-amplifier phase margin, reset  | 45°              | 87.4° (fast_hot, 2 pF)        | met           |
-| Charge-amplifier CM loop margin       | 45°              | 87.4° (slow_cold)             | met           |
-| CDS loop margin, amplifying           | 55°              | 82.0° (fast_hot)              | met           |
-| CDS loop margin, clamped              | 45°              | 80.1° (fast_hot)              | met           |
-| CDS CM loop margin                    | 45°              | 81.1° (fast_hot)              | met           |
-| Integrator CM loop margin             | 45°              | 72.2° (slow_cold)             | met           |
-| Charge-amplifier loop crossover       | 3.2 MHz          | 4.03 MHz (fast_hot, 5 pF)     | met           |
-| DAC up/down step match (own row)      | 0.05 %           | 0.075 % (fast_hot)            | open          |
-| DAC sweep ratio (own row)             | ±3 %             | 0.66 % (slow_cold)            | met           |
-| Leak across the integrator (own row)  | 4 GΩ             | 0.96 GΩ (fast_hot)            | open          |
-| Phase gaps at the switch gates        | 2 ns             | 2.73 ns (fast_hot)            | met           |
-| CMFB refresh phase separation         | 2 ns             | 6.64 ns (fast_hot)            | met           |
-| VCM                                   | 0.99 to 1.21 V   | 1.197 V (slow_cold)           | met           |
-| Resolution, model                     | 0.5 fF           | model not built               | open          |
-| Model agreement                       | 2 %              | model not built               | open          |
-| Logic bench, reset, setup, hold, routing | 0             | RTL not built                 | open          |
+| Row | Limit | Worst figure | Source |
+|---|---|---|---|
+| Level at the bench sensor, tt | 47.5 to 52.5 fF | 49.7 fF (tt) | extracted core |
+| Level at the bench sensor, all corners | 45 to 55 fF | 49.12 fF (fast_hot) to 49.7 fF (tt) | extracted core |
+| Start-up after RST_N | 20 cycles | 8 cycles (tt) | extracted core |
+| Supply current, tt | 1.5 mA | 0.6473 mA (tt) | extracted core |
+| Sensitivity error at x | ±5 % | -1.693 % (fast_hot) | extracted core |
+| Nonlinearity at x, ±50 fF | 0.5 % | 0.02605 % (fast_hot) | extracted core |
+| Offset, mean ± 3σ of 10 samples | ±5 fF | -3.142 fF (tt, 3sigma of 10 samples) to 3.858 fF (tt, 3sigma of 10 samples) | extracted core |
+| Sensitivity change, 2 to 5 pF (slow_cold) | 1 % | 0.05828 % (slow_cold) | extracted core |
+| Input CM change, clamp opening to x (own row) | 3 mV | 2.025 mV (fast_hot) | extracted core |
+| Charge-amplifier phase margin, sense | 55° | 90.13 deg (fast_hot cpar=2p) | extracted core |
+| Charge-amplifier phase margin, reset | 45° | 86.54 deg (fast_hot cpar=2p) | extracted core |
+| Charge-amplifier CM loop margin | 45° | 58.28 deg (fast_hot) | extracted core |
+| Charge-amplifier loop crossover (own row) | 3.2 MHz | 4.333 MHz (fast_hot cpar=5p) | extracted core |
+| CDS loop margin, amplifying | 55° | 80.1 deg (fast_hot) | extracted core |
+| CDS loop margin, clamped | 45° | 78.82 deg (fast_hot) | extracted core |
+| CDS CM loop margin | 45° | 84.98 deg (slow_cold) | extracted core |
+| Integrator CM loop margin | 45° | 72.24 deg (slow_cold) | schematic |
+| OTA DC gain (own row) | 70 dB | 74.24 dB (fast_hot) | schematic |
+| OTA unity-gain frequency, 2 pF (own row) | 50 MHz | 53.19 MHz (fast_hot) | schematic |
+| DAC up/down step match (own row) | 0.05 % | 0.03677 % (slow_cold) | schematic |
+| DAC sweep ratio, nominal (own row) | ±3 % | 0.7396 % (slow_cold) | schematic |
+| DAC sweep ratio, mean ± 3σ of 10 samples (own row) | ±3 % | -1.79 % (tt, 3sigma of 10 samples) to 1.858 % (tt, 3sigma of 10 samples) | schematic |
+| Leak across the integrator (own row) | 4 GΩ | 7.007 GOhm (slow_cold) | schematic |
+| Comparator decision at 1 mV (own row) | 20 ns | 5.675 ns (slow_cold) | schematic |
+| Phase gaps at the switch gates (own row) | 2 ns | 2.73 ns (fast_hot) | schematic |
+| CMFB refresh phase separation (own row) | 2 ns | 6.64 ns (fast_hot) | schematic |
+| VCM (own row) | 0.99 to 1.21 V | 1.012 V (fast_hot) to 1.197 V (slow_cold) | schematic |
 
-The figures of the loop-free benches come from the sampled CDS output x with the comparator as its load. The rows
-still open, with their reasons and best figures, are listed in signoff/pending, which CI prints. Not built yet are
-the behavioural model (and with it the resolution and model-agreement rows), the phase generator's RTL with its
-bench and flow, the drawn charge-amplifier core, the layout, model and datasheet make targets, and the planted
-faults. Every figure above comes from the schematic with estimated wire loads; none comes from an extracted
-layout or from the model.
+The drawn core alone passes DRC and LVS and holds its phase margin at every corner in `signoff run
+signoff/charge_amp.toml` (SIGNOFF PASS in the same CI run). The logic's own VDDD current, which the function deck no
+longer holds because the logic runs as RTL there, is 0.17 µA at tt in the phases bench, against a supply current
+of about 0.65 mA.
+
+The rows and parts still open are listed in signoff/pending, which CI prints: the behavioural model with the
+resolution and model-agreement rows, the logic's bench, reset test and flow, the datasheet, the planted faults
+that come with the model and the logic, the function deck's CPU a cycle and CI's CPU in all, VCM at the res and
+temperature crossings, and a question on the extracted resistor bodies. The crossings (`make crossings` on commit
+8371b7f, schematic) are recorded in doc/crossings.rst, and the mismatch set (`make mc` on commit 1eda26f,
+schematic core) in doc/mc.rst.
 
 ## 2. Use
 

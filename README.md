@@ -13,7 +13,7 @@ The integrator's triangle wave is the analog level, and the decisions are the bi
        └─ C− ─► SN ─┴─►│ charge amp │──►│ CDS: clamp   │────►│ SC comparator│────►│ DAC │──┐
  CDRV ── Ccm ─► SP, SN │ OTA1, Cf   │   │ caps + OTA2  │  y  │ preamp+latch │     └─────┘  │ ±0.25 µA
                        └────────────┘   └──────────────┘ ┌──►└──────────────┘──► BITS      ▼ + sweep
- CLK, RST_N ─► phase generator (kit cells) ─► level shifters ─► switches   AOUTP/N ◄─ integrator 2 × 20 pF + CMFB
+ CLK, RST_N ─► delay line ─► logic ─► level shifters ─► switches   AOUTP/N ◄─ integrator 2 × 20 pF + CMFB
 ```
 
 ## 1. Results

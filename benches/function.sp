@@ -1,4 +1,4 @@
-letra-sense function: whole converter, 100 cycles at the bench sensor
+letra-sense function: whole converter, 86 cycles at the bench sensor
 * ==============================================================================
 * function.sp  whole converter at the bench sensor
 * ==============================================================================
@@ -27,7 +27,10 @@ letra-sense function: whole converter, 100 cycles at the bench sensor
 
 .param vdd=3.3 vddd=1.2
 .param vs=1.5 cdiff=50f csensor=1p cpar=2p
-.param tramp=2u trelease={tramp+5u} period=1u cycles=100
+.param tramp=2u trelease={tramp+5u} period=1u
+* The startup row allows 20 cycles; the level is then read over the 64-cycle
+* orbit of the lattice sweep that starts one cycle later, with a cycle to spare.
+.param cycles={20+1+64+1}
 .param tstop={trelease+cycles*period}
 
 * ------------------------------------------------------------------ supplies
@@ -67,6 +70,11 @@ xbits  bits_load BITS VDDD 0 sg13g2_inv_1
 * One Cf unit with both plates grounded gives the corner's Cf value (two units a
 * side), since the extracted core renumbers its own units.
 xcfref  0 0 cap_cmim w=12.86u l=12.86u
+
+* The KLU solver takes 7 % less CPU a cycle here than Sparse 1.3 on the same time
+* points. It stopped the bias bench and one offset sample in the supply ramp
+* (design failure 2.12), so only this deck takes it.
+.options klu
 
 .tran 20n {tstop} uic
 .meas tran idda avg i(vdda) from={tstop-64*period} to={tstop}

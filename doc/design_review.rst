@@ -23,7 +23,7 @@ this project that covers it.
        so a 32-cycle average errs by up to Δ/32 (0.52 fF) and breaks the nonlinearity row.
      - breaks nonlinearity
      - The level is averaged over the last 64 cycles after lock. The sweep is a unit of the DAC's own array.
-     - function bench (last 64 of 100 cycles); dac bench ``sweep_error_pct``
+     - function bench (last 64 of 86 cycles); dac bench ``sweep_error_pct``
    * - R2
      - DAC switches in triode let the steering nodes follow AOUT. Each toggle moves 2 to 5 fF × 150 mV between
        AOUTP and AOUTN, 200 to 500 MΩ across the integrator.

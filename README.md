@@ -73,7 +73,7 @@ The two commands are:
 
 | Command               | What it does                                                                          |
 |-----------------------|---------------------------------------------------------------------------------------|
-| `make sim CORNER=tt`  | Builds the logic and the core layout, runs the whole converter for 100 cycles at the bench sensor (C+ − C− = +50 fF) and prints the level in mV and fF, averaged over the last 64 cycles, and the sensitivity. CORNER is tt, slow_cold or fast_hot. |
+| `make sim CORNER=tt`  | Builds the logic and the core layout, runs the whole converter for 86 cycles at the bench sensor (C+ − C− = +50 fF) and prints the level in mV and fF, averaged over the last 64 cycles, and the sensitivity. CORNER is tt, slow_cold or fast_hot. |
 | `make test`           | Runs the measurement tests (pytest), then `signoff run` whole on signoff/letra.toml and on signoff/charge_amp.toml, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. |
 
 `make layout` draws the charge-amplifier core into build/gds/charge_amp.gds and writes doc/charge_amp_layout.png.

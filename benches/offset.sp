@@ -26,7 +26,9 @@ letra-sense offset: comparator trip point against x at 0 fF
 .param vdd=3.3 vddd=1.2
 .param cdiff=0 cpar=2p yspan=30m
 .param tramp0={trelease+2*period} tramp1={trelease+14*period}
-.param tstop={trelease+15*period}
+* The run stops once the decision on the last strobe of the ramp (at 0.3 of a
+* period after it) is read, before the next CLK rise.
+.param tstop={trelease+14.2*period}
 
 * y ramps by 2.5 mV (0.83 fF) a cycle through the integrator's capacitance,
 * which reads the trip point to +-0.42 fF against the +-5 fF row

@@ -118,7 +118,8 @@ def offset(folder):
     time, (ydiff, decision, clock) = measure.read_wrdata(folder / "offset.dat", 3)
     threshold = 0.5 * float(np.max(clock))
     strobes = measure.crossings(time, clock, threshold, False)
-    strobes = strobes[(strobes > release + 2 * period) & (strobes < stop - 0.5 * period)]
+    # each decision is read 0.3 of a period after its strobe
+    strobes = strobes[(strobes > release + 2 * period) & (strobes < stop - 0.4 * period)]
     if strobes.size < 10:
         raise MeasureError("fewer than ten strobes inside the ramp")
     ramp = measure.sample_at(time, ydiff, strobes)

@@ -209,7 +209,7 @@ the same and the run took 47 to 76 s.
 With the default reltol, phases.sp stopped with "timestep too small" on node vdda at 11.25 µs, even with 100 pF of
 supply decoupling. Gear integration with reltol = 1e-4, set for every bench in the sign-off configuration, ran
 it cleanly. The configuration now sets trapezoidal integration, still with reltol = 1e-4 (note 2.12), and the
-phases bench runs cleanly with it too.
+phases bench keeps Gear in its own options line.
 
 2.5 Loops closed inside blocks
 ------------------------------
@@ -271,9 +271,9 @@ the trip point). The benches now simulate the schematic core (note 3.4) with the
 2.12 Kit tolerances stop the co-simulated decks at falling clock edges
 ---------------------------------------------------------------------
 
-With the logic co-simulated (note 2.2), the function deck still costs more than 10 s of CPU a cycle at tt, and a
-cycle's time points are spent at steps of 10 to 20 ps through the shifter and switch transitions after each clock
-edge (doc/simulation_cost.rst). The kit's own examples run at ngspice's default tolerances, which would take
+With the logic co-simulated (note 2.2), the function deck still cost 14.8 s of CPU a microsecond at tt in the CI
+run of commit 7d98c01, against a budget of 10 s a cycle, and a cycle's time points are spent at steps of 10 to
+20 ps through the shifter and switch transitions after each clock edge (doc/simulation_cost.rst). The kit's own examples run at ngspice's default tolerances, which would take
 about half the points, but on copies of the function and offset decks of the CI run of commit 7d98c01 they stop:
 
 - Gear at reltol 1e-3 stopped every 107 µs function run, at 27.0 µs at tt, 20.0 µs at slow_cold and 22.0 µs at
@@ -285,7 +285,8 @@ about half the points, but on copies of the function and offset decks of the CI 
 
 This is the Newton overshoot of note 2.2 at other devices, which the looser tolerance reaches with larger steps,
 and it is not mended. The configuration keeps reltol 1e-4 and takes trapezoidal integration instead, with which a
-`signoff run` of the configuration ran every bench at every corner and sample. Against the CI run of commit
+`signoff run` of the configuration ran every bench at every corner and sample (the function, frontend,
+parasitic and offset benches take the configuration's method; the others set Gear in their own decks). Against the CI run of commit
 7d98c01 (Gear, and a function deck of 100 cycles where this run had 86), the function level moved by at most
 0.06 fF, the input common-mode change by at most 0.5 mV, the sensitivity error by less than 0.001 % and the
 nonlinearity by less than 0.0001 %; the offset samples did not move. The KLU solver, set for every bench in a

@@ -51,21 +51,125 @@ The table lists the MOS of each block.
 2. CPU time a cycle
 ===================
 
-The function deck ran 107 µs (2 µs of supply ramp, 5 µs of reset and 100 cycles) at tt in 1315 s of CPU on the
-schematic core, with other simulations loading the machine (`signoff sim signoff/letra.toml function --corner
-tt`). That is 12.3 s a cycle. In the CI run of commit 7d98c01, with the extracted core, the same run took 26.4
-minutes on one thread, or 14.8 s a cycle, while the machine ran the other benches. Both are over the budget of
-10 s, so the item stands in signoff/pending. About 650 of the 700 time points of a cycle fall within 20 ns of the
-two clock edges, at steps of 10 to 20 ps, where the shifters, switches and latch respond, and each point costs
-about 18 ms. With the kit-cell logic the same deck cost 18 s a cycle and stopped at slow_cold.
+The cost a cycle is taken from two runs of the function deck at tt that stop 2 and 12 cycles after the release:
+the difference of their CPU times over the 10 cycles between them, so that the supply ramp and the reset (about
+4 cycles' worth of time points) do not count. Each run is one ngspice thread on the extracted core. CPU time on
+this machine varies by up to 40 % between identical runs, and grows with the number of runs beside it, so the
+table gives every pair that was run, all on the function deck of commit cfb0092 at tt with the options of the
+column; in pairs 3 to 5 a Gear pair ran beside the KLU pair. Gear takes 680 time points a cycle, trapezoidal
+integration 504.
 
-3. CI run
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Runs on the machine
+     - Gear, Sparse 1.3 (s)
+     - Trapezoidal, Sparse 1.3 (s)
+     - Trapezoidal, KLU (s)
+   * - 1
+     - 2
+     -
+     - 10.3
+     -
+   * - 2
+     - 2
+     -
+     -
+     - 9.6
+   * - 3
+     - 4
+     - 11.0
+     -
+     - 7.1
+   * - 4
+     - 4
+     - 11.6
+     -
+     - 8.9
+   * - 5
+     - 4
+     - 15.5
+     -
+     - 11.1
+
+Side by side, the deck as it is now took 64 to 77 % of the CPU of the earlier options. Its four pairs give 7.1 to
+11.1 s a cycle, 9.3 s as the median. In the CI run below, where every core runs a simulation, the function deck at
+tt took 17.5 minutes for its 93 µs, 11.7 s a cycle with the supply ramp and the reset left out
+(its time points counted, at the run's mean CPU a point); the CI run of commit 7d98c01 took 14.8 s a microsecond.
+The budget of 10 s is met by the median but not by every run, nor under CI's load, so the item stays in
+signoff/pending with these figures.
+
+About 440 of the 504 time points of a cycle (610 of 680 with Gear) fall within 20 ns of the two clock edges, at
+steps of 10 to 20 ps through the shifter, switch and latch transitions. In a 12-cycle run with Gear and Sparse
+1.3, ngspice's `rusage` gave 3.6 Newton iterations a time point, 81 % of the CPU in the device evaluation and
+12 % in the factorisation.
+
+3. Attempts on the budget
+=========================
+
+The budget is 10 s of CPU a cycle for the function deck at tt, and 120 CPU-minutes and 30 minutes of wall time for
+CI on 8 cores. The table lists what was tried, on copies of the CI run's decks at tt unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Effect
+     - Outcome
+   * - 1. Logic as SystemVerilog through d_cosim instead of kit cells (design failure 2.2)
+     - 18 s a cycle to 14.8 s in CI (commit 7d98c01)
+     - taken
+   * - 2. The kit examples' tolerances: Gear or trapezoidal at reltol 1e-3, and ngspice's defaults
+     - half the time points (129 s against 257 s for 19 µs)
+     - stops at every corner (design failure 2.12); not taken
+   * - 3a. Trapezoidal integration at reltol 1e-4
+     - 26 % fewer time points; figures moved as design failure 2.12 gives
+     - taken for the function, frontend, parasitic and offset benches (the others set Gear themselves)
+   * - 3b. KLU instead of Sparse 1.3
+     - same time points, 7 % less CPU
+     - stopped the bias bench and one offset sample; taken for the function deck only
+   * - 3c. Function deck of 86 cycles instead of 100 (start-up row plus the 64-cycle average)
+     - 13 % less CPU for the deck
+     - taken
+   * - 3d. itl4 = 40
+     - no change: the rejected points (26 %) fail the truncation test, not Newton
+     - not taken
+   * - 3e. vntol = 1e-5, chgtol = 1e-15
+     - 70 % more time points
+     - not taken
+   * - 3f. trtol 14 instead of the default 7
+     - 20 % fewer time points
+     - not taken: it loosens the truncation test past ngspice's default
+   * - 3g. Front-end points read x four cycles after the release instead of six, and stop before the CLK rise
+     - x moves by less than 1e-5 of itself a cycle from the fourth cycle on (±50 fF, every corner); the frontend
+       and parasitic benches took 24.6 instead of 32.6 minutes in CI
+     - taken
+   * - 3h. Offset run stopped once its last decision is read, before two more clock edges
+     - the same strobes and trip points
+     - taken
+   * - 3i. Offset ramp of 5 mV a cycle (6 cycles instead of 12)
+     - a third less CPU for the offset bench
+     - not taken: with 1.67 fF steps, eight of ten samples read the same trip point, which the row's 3σ of ten
+       samples cannot resolve
+
+With these, the function deck costs 9.3 s a cycle as the median of four pairs of hand runs and 11.7 s in CI,
+and CI took 117.0 CPU-minutes against 120 (section 4). What is left for the function deck would change the
+design rather than the simulation: RST and HLD leave the logic as the same waveform after the release, so one
+shifter could give way to a 3.3 V gate on HLD and INIT (6 MOS and one latch fewer), and the shifters' input
+inverters (12 MOS) could come from the logic as complementary outputs. For CI, the parasitic bench repeats the
+frontend bench's ±50 fF points at 2 pF (6 of its 12 runs).
+
+4. CI run
 =========
 
-The CI run of commit 7d98c01 (`.ci/run` in a clean clone, 8 cores) took 28.0 minutes of wall time and 168.6
-CPU-minutes, against 30 minutes and 120 CPU-minutes, so its CPU stands in signoff/pending. The table gives, for
-each bench, the time of its runs added up, each run being one ngspice thread, taken from the run folders' file
-times (a run's deck written to its log closed). `make mc` ran at the lowest priority on the same machine.
+The CI run of commit 5bbaaec (`.ci/run` in a clean clone, 8 cores) took 18.4 minutes of wall time and 117.0
+CPU-minutes (user and system time of `.ci/run` and all it started), within 30 minutes and 120 CPU-minutes. The
+CI run of commit cfb0092, with the front-end points still read six cycles after the release and the offset run
+two edges longer, took 18.2 minutes and 123.1 CPU-minutes, and that of commit 7d98c01, with Gear and 100 cycles,
+28.0 minutes and 168.6. CPU time varies between runs as section 2 gives, so the margin of 3 CPU-minutes is small.
+The table gives, for each bench of the run of commit 5bbaaec, the time of its runs added up, each run being one
+ngspice thread, taken from the run folders' file times (a run's deck written to its log closed).
 
 .. list-table::
    :header-rows: 1
@@ -76,31 +180,31 @@ times (a run's deck written to its log closed). `make mc` ran at the lowest prio
      - Longest run (min)
    * - function
      - 3
-     - 80.2
-     - 27.4
+     - 52.7
+     - 17.8
    * - offset
      - 10
-     - 33.0
-     - 3.7
+     - 24.7
+     - 2.5
    * - frontend
      - 15
-     - 24.4
-     - 1.8
-   * - parasitic
-     - 12
-     - 18.2
-     - 1.8
+     - 13.2
+     - 0.9
    * - dac
      - 3
+     - 12.3
+     - 4.2
+   * - parasitic
+     - 12
      - 11.4
-     - 4.0
+     - 1.0
    * - phases
      - 3
-     - 3.8
-     - 1.3
+     - 4.0
+     - 1.4
    * - ca_loop, cds_loop, int_loop, ota, bias, dac_sweep
      - 31
-     - 1.3
+     - 1.2
      - 0.1
 
-On a machine of 2 cores the same work would take about 90 minutes of wall time, inside CI's limit of 120 minutes.
+On a machine of 2 cores the same work would take about an hour of wall time, inside CI's limit of 120 minutes.

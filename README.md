@@ -19,23 +19,23 @@ The integrator's triangle wave is the analog level, and the decisions are the bi
 ## 1. Results
 
 The table below gives the worst figure of each row over the corners tt, slow_cold (ss, 3.0 V, −40 °C, passives
-wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 7d98c01 in a
-clean clone (`.ci/run`, 2026-12-21, 28 minutes, SIGNOFF OPEN). A figure marked extracted core comes from a bench
+wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 5bbaaec in a
+clean clone (`.ci/run`, 2026-12-21, 18.4 minutes, SIGNOFF OPEN). A figure marked extracted core comes from a bench
 that simulates the drawn charge amplifier's extracted netlist (capacitance only) with the other blocks as
 schematics with estimated wire loads; a figure marked schematic comes from a bench without the charge amplifier.
 No figure comes from the model. Rows marked own row are the project's, not the specification's.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Level at the bench sensor, tt | 47.5 to 52.5 fF | 49.7 fF (tt) | extracted core |
-| Level at the bench sensor, all corners | 45 to 55 fF | 49.12 fF (fast_hot) to 49.7 fF (tt) | extracted core |
+| Level at the bench sensor, tt | 47.5 to 52.5 fF | 49.71 fF (tt) | extracted core |
+| Level at the bench sensor, all corners | 45 to 55 fF | 49.14 fF (fast_hot) to 49.71 fF (tt) | extracted core |
 | Start-up after RST_N | 20 cycles | 8 cycles (tt) | extracted core |
 | Supply current, tt | 1.5 mA | 0.6473 mA (tt) | extracted core |
-| Sensitivity error at x | ±5 % | -1.693 % (fast_hot) | extracted core |
-| Nonlinearity at x, ±50 fF | 0.5 % | 0.02605 % (fast_hot) | extracted core |
+| Sensitivity error at x | ±5 % | -1.692 % (fast_hot) | extracted core |
+| Nonlinearity at x, ±50 fF | 0.5 % | 0.02619 % (fast_hot) | extracted core |
 | Offset, mean ± 3σ of 10 samples | ±5 fF | -3.142 fF (tt, 3sigma of 10 samples) to 3.858 fF (tt, 3sigma of 10 samples) | extracted core |
-| Sensitivity change, 2 to 5 pF (slow_cold) | 1 % | 0.05828 % (slow_cold) | extracted core |
-| Input CM change, clamp opening to x (own row) | 3 mV | 2.025 mV (fast_hot) | extracted core |
+| Sensitivity change, 2 to 5 pF (slow_cold) | 1 % | 0.05839 % (slow_cold) | extracted core |
+| Input CM change, clamp opening to x (own row) | 3 mV | 1.516 mV (fast_hot) | extracted core |
 | Charge-amplifier phase margin, sense | 55° | 90.13 deg (fast_hot cpar=2p) | extracted core |
 | Charge-amplifier phase margin, reset | 45° | 86.54 deg (fast_hot cpar=2p) | extracted core |
 | Charge-amplifier CM loop margin | 45° | 58.28 deg (fast_hot) | extracted core |
@@ -62,10 +62,11 @@ of about 0.65 mA.
 
 The rows and parts still open are listed in signoff/pending, which CI prints: the behavioural model with the
 resolution and model-agreement rows, the logic's bench, reset test and flow, the datasheet, the planted faults
-that come with the model and the logic, the function deck's CPU a cycle and CI's CPU in all, VCM at the res and
-temperature crossings, and a question on the extracted resistor bodies. The crossings (`make crossings` on commit
-8371b7f, schematic) are recorded in doc/crossings.rst, and the mismatch set (`make mc` on commit 1eda26f,
-schematic core) in doc/mc.rst.
+that come with the model and the logic, the function deck's CPU a cycle (9.3 s as the median of hand runs, 11.7 s
+in CI, against 10 s; doc/simulation_cost.rst), VCM at the res and temperature crossings, and a question on the
+extracted resistor bodies. The crossings (`make crossings` on commit 8371b7f, schematic) are recorded in
+doc/crossings.rst, and the mismatch set (`make mc` on commit 1eda26f, schematic core) in doc/mc.rst; both ran
+with the Gear integration of their day.
 
 ## 2. Use
 

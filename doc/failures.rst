@@ -273,25 +273,26 @@ the trip point). The benches now simulate the schematic core (note 3.4) with the
 
 With the logic co-simulated (note 2.2), the function deck still cost 14.8 s of CPU a microsecond at tt in the CI
 run of commit 7d98c01, against a budget of 10 s a cycle, and a cycle's time points are spent at steps of 10 to
-20 ps through the shifter and switch transitions after each clock edge (doc/simulation_cost.rst). The kit's own examples run at ngspice's default tolerances, which would take
-about half the points, but on copies of the function and offset decks of the CI run of commit 7d98c01 they stop:
+20 ps through the shifter and switch transitions after each clock edge (doc/simulation_cost.rst). The kit's own
+examples run at ngspice's default tolerances, which would take about half the points, but on copies of the function
+and offset decks of the CI run of commit 7d98c01 they stop:
 
 - Gear at reltol 1e-3 stopped every 107 µs function run, at 27.0 µs at tt, 20.0 µs at slow_cold and 22.0 µs at
   fast_hot, and the offset deck of mismatch sample 5 at 10.0 µs, each 0.5 to 3.8 ns after a falling clock edge,
-  with the step at 2.5e-20 s and the cause unrecorded; offset samples 1 and 8 ran and gave the same trip points
-  as at reltol 1e-4.
-- Trapezoidal integration at reltol 1e-3 stopped the function deck at 18.0 µs, and ngspice's defaults
-  (trapezoidal, reltol 1e-3, abstol 1e-12) at 0.92 µs, in the supply ramp.
+  with the step at 2.5e-20 s and the cause unrecorded; offset samples 1 and 8 ran and gave the same trip points as
+  at reltol 1e-4.
+- Trapezoidal integration at reltol 1e-3 stopped the function deck at 18.0 µs, and ngspice's defaults (trapezoidal,
+  reltol 1e-3, abstol 1e-12) at 0.92 µs, in the supply ramp.
 
 This is the Newton overshoot of note 2.2 at other devices, which the looser tolerance reaches with larger steps,
 and it is not mended. The configuration keeps reltol 1e-4 and takes trapezoidal integration instead, with which a
-`signoff run` of the configuration ran every bench at every corner and sample (the function, frontend,
-parasitic and offset benches take the configuration's method; the others set Gear in their own decks). Against the CI run of commit
-7d98c01 (Gear, and a function deck of 100 cycles where this run had 86), the function level moved by at most
+`signoff run` of the configuration ran every bench at every corner and sample (the function, frontend, parasitic
+and offset benches take the configuration's method; the others set Gear in their own decks). Against the CI run of
+commit 7d98c01 (Gear, and a function deck of 100 cycles where this run had 86), the function level moved by at most
 0.06 fF, the input common-mode change by at most 0.5 mV, the sensitivity error by less than 0.001 % and the
 nonlinearity by less than 0.0001 %; the offset samples did not move. The KLU solver, set for every bench in a
-second such run, stopped the bias bench at tt at its first time point and offset sample 7 at 0.92 µs in the
-supply ramp, while the function deck ran with it at every corner; only the function deck takes it.
+second such run, stopped the bias bench at tt at its first time point and offset sample 7 at 0.92 µs in the supply
+ramp, while the function deck ran with it at every corner; only the function deck takes it.
 
 3. Layout
 =========

@@ -15,6 +15,7 @@ from letra.measure import MeasureError
 
 STEPS_TO_LOCK = 2
 LEVEL_CYCLES = 64
+DECISION_DELAY = 0.3   # periods from a strobe to the reading of its decision
 
 
 def read_values(path):
@@ -118,12 +119,12 @@ def offset(folder):
     time, (ydiff, decision, clock) = measure.read_wrdata(folder / "offset.dat", 3)
     threshold = 0.5 * float(np.max(clock))
     strobes = measure.crossings(time, clock, threshold, False)
-    # each decision is read 0.3 of a period after its strobe
-    strobes = strobes[(strobes > release + 2 * period) & (strobes < stop - 0.4 * period)]
+    # a strobe counts when its decision is read inside the run, with 0.1 of a period to spare
+    strobes = strobes[(strobes > release + 2 * period) & (strobes < stop - (DECISION_DELAY + 0.1) * period)]
     if strobes.size < 10:
         raise MeasureError("fewer than ten strobes inside the ramp")
     ramp = measure.sample_at(time, ydiff, strobes)
-    decisions = measure.sample_at(time, decision, strobes + 0.3 * period)
+    decisions = measure.sample_at(time, decision, strobes + DECISION_DELAY * period)
     trip = measure.trip_point(ramp, decisions, 0.5)
     return {"trip_mv": trip * 1e3, "offset_ff": trip * 1e3 / ideal_mv_per_ff(values)}
 

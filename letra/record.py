@@ -4,7 +4,6 @@
 
 import csv
 import re
-import statistics
 import sys
 from pathlib import Path
 

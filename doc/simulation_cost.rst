@@ -95,8 +95,8 @@ integration 504.
 
 Side by side, the deck as it is now took 64 to 77 % of the CPU of the earlier options. Its four pairs give 7.1 to
 11.1 s a cycle, 9.3 s as the median. In the CI run below, where every core runs a simulation, the function deck at
-tt took 17.5 minutes for its 93 µs, 11.7 s a cycle with the supply ramp and the reset left out
-(its time points counted, at the run's mean CPU a point); the CI run of commit 7d98c01 took 14.8 s a microsecond.
+tt took 16.5 minutes for its 93 µs, 11.0 s a cycle with the supply ramp and the reset left out
+(518 time points a cycle, at the run's mean of 21.3 ms a point); the CI run of commit 7d98c01 took 14.8 s a microsecond.
 The budget of 10 s is met by the median but not by every run, nor under CI's load, so the item stays in
 signoff/pending with these figures.
 
@@ -143,7 +143,7 @@ CI on 8 cores. The table lists what was tried, on copies of the CI run's decks a
      - not taken: it loosens the truncation test past ngspice's default
    * - 3g. Front-end points read x four cycles after the release instead of six, and stop before the CLK rise
      - x moves by less than 1e-5 of itself a cycle from the fourth cycle on (±50 fF, every corner); the frontend
-       and parasitic benches took 24.6 instead of 32.6 minutes in CI
+       and parasitic benches took 24.6 minutes in the CI run of commit 5bbaaec against 32.6 in that of cfb0092
      - taken
    * - 3h. Offset run stopped once its last decision is read, before two more clock edges
      - the same strobes and trip points
@@ -153,8 +153,8 @@ CI on 8 cores. The table lists what was tried, on copies of the CI run's decks a
      - not taken: with 1.67 fF steps, eight of ten samples read the same trip point, which the row's 3σ of ten
        samples cannot resolve
 
-With these, the function deck costs 9.3 s a cycle as the median of four pairs of hand runs and 11.7 s in CI,
-and CI took 117.0 CPU-minutes against 120 (section 4). What is left for the function deck would change the
+With these, the function deck costs 9.3 s a cycle as the median of four pairs of hand runs and 11.0 s in CI,
+and CI took 111.7 CPU-minutes against 120 (section 4). What is left for the function deck would change the
 design rather than the simulation: RST and HLD leave the logic as the same waveform after the release, so one
 shifter could give way to a 3.3 V gate on HLD and INIT (6 MOS and one latch fewer), and the shifters' input
 inverters (12 MOS) could come from the logic as complementary outputs. For CI, the parasitic bench repeats the
@@ -163,12 +163,13 @@ frontend bench's ±50 fF points at 2 pF (6 of its 12 runs).
 4. CI run
 =========
 
-The CI run of commit 5bbaaec (`.ci/run` in a clean clone, 8 cores) took 18.4 minutes of wall time and 117.0
-CPU-minutes (user and system time of `.ci/run` and all it started), within 30 minutes and 120 CPU-minutes. The
-CI run of commit cfb0092, with the front-end points still read six cycles after the release and the offset run
-two edges longer, took 18.2 minutes and 123.1 CPU-minutes, and that of commit 7d98c01, with Gear and 100 cycles,
-28.0 minutes and 168.6. CPU time varies between runs as section 2 gives, so the margin of 3 CPU-minutes is small.
-The table gives, for each bench of the run of commit 5bbaaec, the time of its runs added up, each run being one
+The CI run of commit 590101c (`.ci/run` in a clean clone, 8 cores) took 17.6 minutes of wall time and 111.7
+CPU-minutes (user and system time of `.ci/run` and all it started), within 30 minutes and 120 CPU-minutes. Runs
+of the same simulations on commits 5bbaaec and 2fc5074 took 117.0 and 111.2 CPU-minutes; the run of commit
+cfb0092, with the front-end points still read six cycles after the release and the offset run two edges longer,
+took 18.2 minutes and 123.1 CPU-minutes, and that of commit 7d98c01, with Gear and 100 cycles, 28.0 minutes and
+168.6. CPU time varies between runs as section 2 gives, so the margin of 8 CPU-minutes is small. The table gives,
+for each bench of the run of commit 590101c, the time of its runs added up, each run being one
 ngspice thread, taken from the run folders' file times (a run's deck written to its log closed).
 
 .. list-table::
@@ -180,31 +181,31 @@ ngspice thread, taken from the run folders' file times (a run's deck written to 
      - Longest run (min)
    * - function
      - 3
-     - 52.7
-     - 17.8
+     - 50.0
+     - 16.9
    * - offset
      - 10
-     - 24.7
-     - 2.5
+     - 24.2
+     - 2.6
    * - frontend
      - 15
-     - 13.2
+     - 12.4
      - 0.9
    * - dac
      - 3
-     - 12.3
-     - 4.2
+     - 11.4
+     - 3.8
    * - parasitic
      - 12
-     - 11.4
-     - 1.0
+     - 9.9
+     - 0.9
    * - phases
      - 3
-     - 4.0
-     - 1.4
+     - 3.6
+     - 1.2
    * - ca_loop, cds_loop, int_loop, ota, bias, dac_sweep
      - 31
-     - 1.2
+     - 1.1
      - 0.1
 
 On a machine of 2 cores the same work would take about an hour of wall time, inside CI's limit of 120 minutes.

@@ -19,8 +19,8 @@ The integrator's triangle wave is the analog level, and the decisions are the bi
 ## 1. Results
 
 The table below gives the worst figure of each row over the corners tt, slow_cold (ss, 3.0 V, −40 °C, passives
-wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 5bbaaec in a
-clean clone (`.ci/run`, 2026-12-21, 18.4 minutes, SIGNOFF OPEN). A figure marked extracted core comes from a bench
+wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 590101c in a
+clean clone (`.ci/run`, 2026-12-21, 17.6 minutes, SIGNOFF OPEN). A figure marked extracted core comes from a bench
 that simulates the drawn charge amplifier's extracted netlist (capacitance only) with the other blocks as
 schematics with estimated wire loads; a figure marked schematic comes from a bench without the charge amplifier.
 No figure comes from the model. Rows marked own row are the project's, not the specification's.
@@ -62,7 +62,7 @@ of about 0.65 mA.
 
 The rows and parts still open are listed in signoff/pending, which CI prints: the behavioural model with the
 resolution and model-agreement rows, the logic's bench, reset test and flow, the datasheet, the planted faults
-that come with the model and the logic, the function deck's CPU a cycle (9.3 s as the median of hand runs, 11.7 s
+that come with the model and the logic, the function deck's CPU a cycle (9.3 s as the median of hand runs, 11.0 s
 in CI, against 10 s; doc/simulation_cost.rst), VCM at the res and temperature crossings, and a question on the
 extracted resistor bodies. The crossings (`make crossings` on commit 8371b7f, schematic) are recorded in
 doc/crossings.rst, and the mismatch set (`make mc` on commit 1eda26f, schematic core) in doc/mc.rst; both ran

@@ -10,7 +10,7 @@ PYTHON  ?= python3
 CORNERS := tt slow_cold fast_hot
 CROSSING_BENCHES := bias ota ca_loop cds_loop int_loop dac dac_sweep phases
 
-.PHONY: sim test pytest signoff corners mc crossings linearity layout model datasheet clean rtl
+.PHONY: sim test pytest signoff corners mc crossings linearity layout model datasheet clean rtl install logic view
 
 # ------------------------------------------------------------------ logic
 # The decks co-simulate the compiled logic through d_cosim.
@@ -22,8 +22,33 @@ $(RTL_VVP): rtl/phase_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
+# The stock flow routes the logic, and the SPICE view of its netlist is what
+# the phases bench simulates. CI compares build/logic/phases.spice with the
+# committed circuits/phases.spice, which `make view` renews.
+LOGIC_VIEW := build/logic/phases.spice
+
+logic: $(LOGIC_VIEW)
+
+$(LOGIC_VIEW): rtl/phase_logic.sv flow/run $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+	flow/run build/logic
+	$(PYTHON) flow/spice_view.py build/logic/work/results/ihp-sg13g2/phase_logic/base $@
+
+view: logic
+	cp $(LOGIC_VIEW) circuits/phases.spice
+
+# ------------------------------------------------------------------ install
+# sim and test install what they import first, so that both run on a fresh machine.
+PIP_STAMP := build/requirements.stamp
+
+install: $(PIP_STAMP) rtl
+
+$(PIP_STAMP): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
 # ------------------------------------------------------------------ simulation
-sim: rtl layout
+sim: install layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER) --out build/sim-$(CORNER) > build/sim-$(CORNER).log 2>&1 \
 	    || { tail -20 build/sim-$(CORNER).log; exit 1; }
@@ -32,10 +57,10 @@ sim: rtl layout
 # ------------------------------------------------------------------ tests
 test: pytest signoff
 
-pytest:
+pytest: install
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: install layout logic
 	@mkdir -p build
 	set -o pipefail; $(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
 	set -o pipefail; $(SIGNOFF) run signoff/charge_amp.toml 2>&1 | tee build/signoff-charge_amp.log
@@ -61,6 +86,40 @@ crossings: rtl
 	@mkdir -p build
 	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) -m letra.record crossings build/crossings.log doc/crossings.rst
+
+# ------------------------------------------------------------------ model
+# The model bench at tt. The replay of a 200 Hz sine of +-25 fF, one row a
+# cycle, is left at build/model/replay.csv for the datasheet.
+MODEL_FIGURES := sensitivity_match_pct sensitivity_model_mv_ff sensitivity_transistor_mv_ff resolution_ff \
+                 loop_nonlinearity_pct noise_x_uv noise_band_ff
+
+model: rtl layout
+	@mkdir -p build/model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt > build/model/tt.log 2>&1 \
+	    || { tail -20 build/model/tt.log; exit 1; }
+	@$(PYTHON) -m letra.record sim build/model/tt.log $(MODEL_FIGURES)
+	cp build/model/tt/spec/model/tt/replay.csv build/model/replay.csv
+	@echo "replay: build/model/replay.csv"
+
+# ------------------------------------------------------------------ datasheet
+# RUN, MC and REPLAY may point at results that exist; the default ones are
+# built when absent. RUN_NAME and MC_NAME are the words that name them.
+RUN      ?= build/signoff/letra
+MC       ?= build/mc/spec/values.csv
+REPLAY   ?= build/model/replay.csv
+RUN_NAME ?= local run
+MC_NAME  ?= make mc, local run
+PM_SWEEP := build/datasheet/pm
+
+datasheet: install layout
+	@test -f $(RUN)/report.json || test "$(RUN)" != build/signoff/letra || $(MAKE) signoff
+	@test -f $(MC) || test "$(MC)" != build/mc/spec/values.csv || $(MAKE) mc
+	@test -f $(REPLAY) || test "$(REPLAY)" != build/model/replay.csv || $(MAKE) model
+	@mkdir -p build/datasheet
+	$(SIGNOFF) sim $(CONFIG) ca_loop --at cpar=1p,2p,3p,4p,5p,6p --out $(PM_SWEEP) > $(PM_SWEEP).log 2>&1 \
+	    || { tail -20 $(PM_SWEEP).log; exit 1; }
+	$(PYTHON) -m letra.datasheet --run $(RUN) --run-name "$(RUN_NAME)" --mc $(MC) --mc-name "$(MC_NAME)" \
+	    --replay $(REPLAY) --pm $(PM_SWEEP)
 
 # ------------------------------------------------------------------ layout
 # Both outputs are generated. The GDS stays in build/; the PNG is committed

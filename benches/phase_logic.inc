@@ -8,12 +8,12 @@
 
 .subckt phase_logic VDDD VSS D1 D2 D3 RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL
 
-* input loads of the kit cells that the RTL replaces
-cd1    D1    VSS  8.7f
-cd2    D2    VSS  5.9f
-cd3    D3    VSS  14.7f
-crstn  RST_N VSS  5.1f
-cdecl  DECL  VSS  1.4f
+* input loads of the routed netlist that the RTL replaces, pins and wires
+cd1    D1    VSS  8.0f
+cd2    D2    VSS  8.6f
+cd3    D3    VSS  13.9f
+crstn  RST_N VSS  5.2f
+cdecl  DECL  VSS  11.0f
 
 * Digital nets carry a dig_ prefix, since ngspice folds node names to lower
 * case and the analog names would otherwise collide.

@@ -1,4 +1,4 @@
-phases  delay line, kit-cell logic, level shifters and BITS register
+phases  delay line, routed phase logic, level shifters and BITS register
 * ==============================================================================
 * phases.sp  phase gaps and BITS after a supply ramp
 * ==============================================================================
@@ -45,6 +45,8 @@ rdec   dec_src  dec  1k
 * ------------------------------------------------------------------------------
 * device under test
 * ------------------------------------------------------------------------------
+
+* phases is the SPICE view of the netlist that the stock flow routed.
 
 xdelay  vddd       0 clk d1 d2 d3                                     delay_line
 xphases vddd_logic 0 d1 d2 d3 rst_n decl bits rstl clpl stml smpl hldl initl phases

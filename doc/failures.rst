@@ -338,3 +338,52 @@ their row, so a short switch no longer runs its drops past a tall neighbour; and
 switch rises on Metal4 instead of running between two output drops. CAN to CAP fell to 2.4 fF, CAN and CAP to RSTB
 to 1.4 fF each, and the capacitance across each Cf to 4.1 and 4.4 fF. In the same hand deck x is 148.5 mV at tt
 (−0.7 % from the schematic) and 164.2 mV at fast_hot (−0.7 %), and the core area grew from 14,586 to 18,297 µm².
+
+4. Model and logic
+==================
+
+4.1 DAC transient too costly for the model bench
+------------------------------------------------
+
+The dac bench's 44 µs transient costs 3.2 CPU-minutes at tt, most of what the model bench may spend on a corner.
+The model bench takes the up, down and sweep currents from six operating points instead (DEC high and low at y = 0
+and ±150 mV), about 10 s, which gives a 250.9 fC step and a 7.837 fC sweep at tt. The switching charge of the DAC
+is left out of the model.
+
+4.2 Static leak far above the measured one
+------------------------------------------
+
+The operating points give a differential leak of about 600 GΩ at tt, against 7.0 GΩ at slow_cold in the dac bench,
+whose leak is mostly switching charge. The model takes the 4 GΩ bound of the dac_leakage row wherever the static
+figure reads higher, so its loop nonlinearity is not flattered (0.097 % at 4 GΩ against 0.058 % at 600 GΩ, tt,
+without noise).
+
+4.3 Loop nonlinearity set by the injected noise
+-----------------------------------------------
+
+With the .noise estimate injected, the largest band-limited residual of the ±50 fF ramp was a noise peak, 0.17 % at
+4 GΩ. The ramp for the loop nonlinearity now runs without noise (0.097 % at tt), and the noise stays in the
+resolution figure.
+
+4.4 OTA gain lost under mismatch
+--------------------------------
+
+The first OTA deck of the model bench ran open loop, and the input offset of a mismatch sample saturated the output,
+so the gain read 28 to 49 dB and the model agreement 4 to 35 %. The loop is now closed at DC only, through a 1 GH
+choke and 1 F, and the gain reads 77.0 to 77.1 dB in the same samples with the nominal value unchanged.
+
+4.5 Gmin-stepping warning read as a failure
+-------------------------------------------
+
+The failure pattern of the front-end point runner matches ngspice's "Warning: Dynamic gmin stepping failed", which
+is printed on the way to an operating point that does converge. The model bench's block decks use a pattern without
+it. The front-end points keep theirs, since their transient starts with uic and prints no such warning.
+
+4.6 Second clock tree on the phase taps
+---------------------------------------
+
+The first run of the stock flow built 12 sg13g2_buf_4 and 2 dummy-load sg13g2_buf_1 for two flip-flops. The tree
+builder counts the decode gates on D1 and D3 as sinks with insertion delay and grows a second tree for them beside
+the registers' one, and stopping clock propagation at those gates in the SDC changed nothing. CTS_ARGS with
+-no_insertion_delay and -dont_use_dummy_load gives one tree a tap, 6 sg13g2_buf_4 and no dummy load, for 164 MOS in
+the SPICE view, with slack and routing clean.

@@ -1,0 +1,731 @@
+.. The blocks between "begin generated" and "end generated" are rewritten by
+.. python3 -m letra.datasheet (make datasheet) from a sign-off run, together with
+.. the plots that they show. The rest of this file is kept as written.
+
+======================
+letra-sense datasheet
+======================
+
+1. Description
+==============
+
+letra-sense is a fully differential capacitance-to-voltage converter IP for capacitive MEMS pressure and vibration
+sensors on IHP SG13G2. It turns the difference C+ − C− of a three-terminal sensor into an analog level and a
+bitstream, with a sensitivity of Vs/Cf (3 mV/fF at Vs = 1.5 V and Cf = 0.5 pF per side) over ±50 fF.
+
+A charge amplifier turns the sensor charge Vs·(C+ − C−) into a voltage across Cf, and a clamp-capacitor CDS stage
+removes its reset level, offset and flicker noise. A switched-capacitor comparator decides once per 1 µs cycle
+whether the integrator lies above or below the sampled CDS output x, and a 1-bit current DAC steps a 20 pF
+integrator by 25 mV (8.3 fF) toward it. A sweep current of one DAC unit breaks the staircase that equal steps
+would leave in the DC transfer, so a 64-cycle average lands within 0.13 fF of x. The integrator's triangle wave is
+the analog level (AOUTP − AOUTN), and the decisions are the bitstream (BITS).
+
+The block diagram shows the signal path.
+
+::
+
+    SDRV ─┬─ C+ ─► SP ─┐  ┌────────────┐   ┌──────────────┐  x  ┌──────────────┐ DEC ┌─────┐
+          └─ C− ─► SN ─┴─►│ charge amp │──►│ CDS: clamp   │────►│ SC comparator│────►│ DAC │──┐
+    CDRV ── Ccm ─► SP, SN │ OTA1, Cf   │   │ caps + OTA2  │  y  │ preamp+latch │     └─────┘  │ ±0.25 µA
+                          └────────────┘   └──────────────┘ ┌──►└──────────────┘──► BITS      ▼ + sweep
+    CLK, RST_N ─► delay line ─► logic ─► level shifters ─► switches   AOUTP/N ◄─ integrator 2 × 20 pF + CMFB
+
+The analog blocks are sg13_hv MOS at 3.3 V with cap_cmim and rppd. The phase logic runs from a 1.2 V supply on
+sg13g2_stdcell transistors, and level shifters drive the 3.3 V switches.
+
+2. Pins
+=======
+
+The top level ``letra`` has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VDDA, VSS
+     - supply
+     - 3.3 V
+     - Analog supply 3.0 to 3.6 V, common ground
+   * - VDDD
+     - supply
+     - 1.2 V
+     - Phase generator supply 1.08 to 1.32 V
+   * - CLK
+     - in
+     - VDDD
+     - 1 MHz, 50 % duty, high is the reset phase A and low the sense phase B
+   * - RST_N
+     - in
+     - VDDD
+     - Low for at least 5 µs after the supplies settle
+   * - IBIAS
+     - in
+     - VDDA
+     - 10 µA sourced into a diode-connected NMOS
+   * - VS
+     - in
+     - VDDA
+     - Stimulus level, 1.5 V, which must not rise ahead of VDDA
+   * - SDRV
+     - out
+     - VDDA
+     - Sensor common electrode, switched between VSS and VS
+   * - SP, SN
+     - inout
+     - VDDA
+     - Sensor plates C+ and C−, charge-amplifier virtual grounds
+   * - AOUTP, AOUTN
+     - out
+     - VDDA
+     - Integrator nodes carrying the analog level, at most 2 pF of capacitive load
+   * - BITS
+     - out
+     - VDDD
+     - Bitstream, one decision per cycle, registered on CLK rising
+
+3. Operating conditions
+=======================
+
+The converter is specified for the conditions below. The bench sensor is 1 pF ± 25 fF per side (C+ − C− = +50
+fF) with 2 pF of parasitic capacitance to ground at each input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Analog supply VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - −40
+     - 27
+     - 125
+     - °C
+   * - Clock CLK
+     -
+     - 1
+     -
+     - MHz
+   * - Bias current IBIAS
+     -
+     - 10
+     -
+     - µA
+   * - Stimulus VS
+     -
+     - 1.5
+     -
+     - V
+   * - Input C+ − C−
+     - −50
+     -
+     - 50
+     - fF
+   * - Parasitic capacitance per input
+     - 2
+     -
+     - 5
+     - pF
+   * - Load on AOUTP and AOUTN
+     -
+     -
+     - 2
+     - pF
+
+.. begin generated: corners
+
+Every row is simulated at the sign-off corners below, unless its conditions name fewer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDDA (V)
+     - VDDD (V)
+     - Temperature (°C)
+     - Resistors
+     - Capacitors
+   * - tt
+     - tt
+     - 3.30
+     - 1.20
+     - 27
+     - typical
+     - typical
+   * - slow_cold
+     - ss
+     - 3.00
+     - 1.08
+     - −40
+     - wcs
+     - wcs
+   * - fast_hot
+     - ff
+     - 3.60
+     - 1.32
+     - 125
+     - bcs
+     - bcs
+
+.. end generated: corners
+
+4. Electrical characteristics
+=============================
+
+Every figure names its source. A bench that simulates the charge amplifier runs the extracted netlist of the drawn
+core (capacitance only), with the other blocks as schematics with estimated wire loads, and its figures are marked
+extracted core. A bench without the charge amplifier gives schematic figures. The resolution and the model
+agreement come from the behavioural model, the logic rows from its RTL simulation and its routed netlist. A row
+marked pending is open and unmet until a run meets it. Stretch rows gate nothing.
+
+The sensitivity and nonlinearity rows are taken at x, which the loop tracks, on a loop-free bench. What the loop
+adds (the residual of the lattice sweep, the sweep ratio, the step match and the leakage) is held by the project
+rows of the DAC and composed by the model. The amplifier noise in the resolution row is an estimate from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+.. begin generated: characteristics
+
+The figures come from ``signoff run signoff/letra.toml`` in the CI run of 590101c. Min and max are taken over every
+corner and condition of a row, and typ is the tt figure nearest the limit (the mean for a mismatch row).
+
+4.1 Specification rows
+----------------------
+
+The rows of the specification, with the main-function and stability rows, are held to the limits below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 7 7 7 9 6 10 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Status
+   * - Level at the bench sensor, tt
+     - tt
+     - 49.71
+     - 49.71
+     - 49.71
+     - 47.5 to 52.5
+     - fF
+     - extracted core
+     - met
+   * - Level at the bench sensor
+     - every corner
+     - 49.14
+     - 49.71
+     - 49.71
+     - 45 to 55
+     - fF
+     - extracted core
+     - met
+   * - Start-up after RST_N
+     - every corner
+     - 7
+     - 8
+     - 8
+     - ≤ 20
+     - cycles
+     - extracted core
+     - met
+   * - Sensitivity error at x
+     - every corner
+     - −1.692
+     - −0.8825
+     - −0.7681
+     - −5 to 5
+     - %
+     - extracted core
+     - met
+   * - Nonlinearity at x, ±50 fF
+     - every corner
+     - 1.184e-05
+     - 6.542e-05
+     - 0.02619
+     - ≤ 0.5
+     - %
+     - extracted core
+     - met
+   * - Input-referred offset, mean ± 3σ
+     - tt, 10 mismatch samples
+     - −3.142
+     - 0.3583
+     - 3.858
+     - −5 to 5
+     - fF
+     - extracted core
+     - met
+   * - Sensitivity change, 2 to 5 pF
+     - slow_cold
+     - 0.05839
+     - 
+     - 0.05839
+     - ≤ 1
+     - %
+     - extracted core
+     - met
+   * - Charge-amplifier phase margin, sense
+     - every corner, cpar 2 and 5 pF
+     - 90.13
+     - 90.21
+     - 90.3
+     - ≥ 55
+     - °
+     - extracted core
+     - met
+   * - Resolution in 1 kHz
+     - every corner
+     - 
+     - 
+     - 
+     - ≤ 0.5
+     - fF
+     - model
+     - not measured, pending
+   * - Supply current
+     - tt
+     - 0.6473
+     - 0.6473
+     - 0.6473
+     - ≤ 1.5
+     - mA
+     - extracted core
+     - met
+   * - Nonlinearity at x, ±50 fF
+     - every corner
+     - 1.184e-05
+     - 6.542e-05
+     - 0.02619
+     - ≤ 0.2
+     - %
+     - extracted core
+     - stretch, met
+   * - Resolution in 1 kHz
+     - every corner
+     - 
+     - 
+     - 
+     - ≤ 0.2
+     - fF
+     - model
+     - stretch, not measured
+   * - Charge-amplifier phase margin, reset
+     - every corner, cpar 2 and 5 pF
+     - 86.54
+     - 86.68
+     - 87.48
+     - ≥ 45
+     - °
+     - extracted core
+     - met
+   * - Charge-amplifier CM loop margin
+     - every corner
+     - 58.28
+     - 59.83
+     - 61.23
+     - ≥ 45
+     - °
+     - extracted core
+     - met
+   * - CDS loop margin, amplifying
+     - every corner
+     - 80.1
+     - 80.71
+     - 81.24
+     - ≥ 55
+     - °
+     - extracted core
+     - met
+   * - CDS loop margin, clamped
+     - every corner
+     - 78.82
+     - 79.6
+     - 80.29
+     - ≥ 45
+     - °
+     - extracted core
+     - met
+   * - CDS CM loop margin
+     - every corner
+     - 84.98
+     - 85.76
+     - 86.36
+     - ≥ 45
+     - °
+     - extracted core
+     - met
+   * - Integrator CM loop margin
+     - every corner
+     - 72.24
+     - 73.56
+     - 74.88
+     - ≥ 45
+     - °
+     - schematic
+     - met
+   * - Model against transistor sensitivity
+     - every corner
+     - 
+     - 
+     - 
+     - ≤ 2
+     - %
+     - model
+     - not measured, pending
+   * - Logic bench failures
+     - one run
+     - 
+     - 
+     - 
+     - ≤ 0
+     - checks
+     - RTL
+     - not measured, pending
+   * - Unknown outputs after reset
+     - one run
+     - 
+     - 
+     - 
+     - ≤ 0
+     - outputs
+     - RTL
+     - not measured, pending
+   * - Logic setup slack
+     - one run
+     - 
+     - 
+     - 
+     - ≥ 0
+     - ns
+     - routed netlist
+     - not measured, pending
+   * - Logic hold slack
+     - one run
+     - 
+     - 
+     - 
+     - ≥ 0
+     - ns
+     - routed netlist
+     - not measured, pending
+   * - Logic routing violations
+     - one run
+     - 
+     - 
+     - 
+     - ≤ 0
+     - violations
+     - routed netlist
+     - not measured, pending
+
+4.2 Project rows
+----------------
+
+The project's own rows below hold the block budgets that the design rests on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 7 7 7 9 6 10 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Status
+   * - DAC up/down step match
+     - every corner
+     - 0.005441
+     - 0.005441
+     - 0.03677
+     - ≤ 0.05
+     - %
+     - schematic
+     - met
+   * - DAC sweep ratio, nominal
+     - every corner
+     - −0.284
+     - 0.2187
+     - 0.7396
+     - −3 to 3
+     - %
+     - schematic
+     - met
+   * - DAC sweep ratio, mean ± 3σ
+     - tt, 10 mismatch samples
+     - −1.79
+     - 0.0344
+     - 1.858
+     - −3 to 3
+     - %
+     - schematic
+     - met
+   * - Comparator decision at 1 mV
+     - every corner
+     - 3.565
+     - 4.317
+     - 5.675
+     - ≤ 20
+     - ns
+     - schematic
+     - met
+   * - Leak across the integrator
+     - every corner
+     - 7.007
+     - 45.18
+     - 45.18
+     - ≥ 4
+     - GΩ
+     - schematic
+     - met
+   * - OTA DC gain
+     - every corner
+     - 74.24
+     - 77.01
+     - 77.85
+     - ≥ 70
+     - dB
+     - schematic
+     - met
+   * - OTA unity-gain frequency, 2 pF
+     - every corner
+     - 53.19
+     - 62.68
+     - 69.4
+     - ≥ 50
+     - MHz
+     - schematic
+     - met
+   * - Phase gaps at the switch gates
+     - every corner
+     - 2.73
+     - 3.46
+     - 4.85
+     - ≥ 2
+     - ns
+     - schematic
+     - met
+   * - CMFB refresh phase separation
+     - every corner
+     - 6.64
+     - 7.81
+     - 10.3
+     - ≥ 2
+     - ns
+     - schematic
+     - met
+   * - VCM
+     - every corner
+     - 1.012
+     - 1.1
+     - 1.197
+     - 0.99 to 1.21
+     - V
+     - schematic
+     - met
+   * - Charge-amplifier loop crossover
+     - every corner, cpar 2 and 5 pF
+     - 4.333
+     - 5.049
+     - 8.903
+     - ≥ 3.2
+     - MHz
+     - extracted core
+     - met
+   * - Input CM change, clamp opening to x
+     - every corner
+     - 0.5
+     - 0.519
+     - 1.516
+     - ≤ 3
+     - mV
+     - extracted core
+     - met
+
+
+.. end generated: characteristics
+
+5. Mismatch and crossings
+=========================
+
+5.1 Mismatch
+------------
+
+The sign-off run holds the offset and the DAC sweep ratio to their limits with 10 fixed-seed mismatch samples.
+``make mc`` runs 30 samples of the same benches, and the mismatch record in the documentation keeps its result.
+
+.. begin generated: mismatch
+
+The longer mismatch set (make mc on commit 1eda26f) gives the figures below, with fixed seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Samples
+     - Mean
+     - σ
+     - Mean − 3σ
+     - Mean + 3σ
+     - Limit
+     - Unit
+     - Source
+   * - Input-referred offset
+     - 30
+     - −0.1415
+     - 0.9445
+     - −2.975
+     - 2.692
+     - −5 to 5
+     - fF
+     - schematic
+   * - DAC sweep ratio
+     - 30
+     - −0.01365
+     - 0.5485
+     - −1.659
+     - 1.632
+     - −3 to 3
+     - %
+     - schematic
+
+.. end generated: mismatch
+
+5.2 Crossings of the ranges
+---------------------------
+
+The short block benches ran once on the schematic at the crossings that the ranges allow (``make crossings``): ss at
+−40 °C and 3.0 V, ff at 125 °C and 3.0 V, and the passives against the transistors (ss with res and cap bcs, ff
+with res and cap wcs). Every row held except VCM at the passive crossings. With an ideal bench IBIAS, VCM is
+IBIAS times an rppd resistor, so it reaches 1.233 V at res wcs and 125 °C and 0.981 V at res bcs and −40 °C,
+against 0.99 to 1.21 V. This case stays open, and the crossings record lists every row with its figure.
+
+6. Typical curves
+=================
+
+The curves below come from the data files that the benches write, in the runs that each caption names.
+
+.. begin generated: curves
+
+.. figure:: frontend_transfer.png
+   :width: 100%
+
+   Transfer of the front end at x, the sampled CDS output, at the three corners (extracted core, frontend bench).
+
+.. figure:: function_level.png
+   :width: 100%
+
+   Analog level of the whole converter at tt with the bench sensor, read as capacitance (extracted core, function
+   bench).
+
+.. figure:: phase_margin.png
+   :width: 100%
+
+   Phase margins of the charge amplifier against the parasitic capacitance at each input (extracted core, ca_loop
+   bench swept by make datasheet at the time of this build). The grey lines are the limits of the sense and reset
+   rows.
+
+.. figure:: offset_histogram.png
+   :width: 100%
+
+   Offset of the 30 mismatch samples (make mc on commit 1eda26f, schematic). Dashed lines are mean ± 3σ, grey lines
+   the limits. The trip point is read halfway between two strobes of the bench's ramp, so the samples fall on its
+   step.
+
+The model replay plot is missing from this build (cannot read build/model/replay.csv: No such file or directory).
+
+
+.. end generated: curves
+
+7. Layout
+=========
+
+The drawn core is the charge amplifier: OTA1 with an interdigitated input pair, the switched-capacitor CMFB, the
+reset switches and the two Cf split into four units in a common-centroid ABBA row with dummies. The drawing script
+places the PDK's KLayout PCells and draws the wires itself, with no general router. Magic extracts the capacitance
+of the core, and every bench that includes the charge amplifier simulates that extracted netlist.
+
+.. begin generated: layout
+
+In the same run, ``signoff run signoff/charge_amp.toml`` judged DRC, LVS and the sense-phase margin of the drawn
+core alone, with the verdict SIGNOFF PASS.
+
+.. figure:: charge_amp_layout.png
+   :width: 100%
+
+   The charge-amplifier core as drawn from the PDK's PCells.
+
+.. end generated: layout
+
+8. Open items
+=============
+
+The items below are open in the sign-off configuration, and CI prints them with every run.
+
+.. begin generated: pending
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Reason
+   * - letra:spec:resolution
+     - the behavioural model is not built yet, so model.resolution_ff has no bench
+   * - letra:spec:model_agreement
+     - the behavioural model is not built yet, so model.sensitivity_match_pct has no bench
+   * - letra:spec:logic_bench
+     - the logic's self-checking bench around the model is not built yet (the RTL is, rtl/phase_logic.sv)
+   * - letra:spec:logic_reset
+     - the logic's Icarus reset test is not built yet
+   * - letra:spec:logic_setup
+     - the logic has not been through the stock flow yet
+   * - letra:spec:logic_hold
+     - the logic has not been through the stock flow yet
+   * - letra:spec:logic_routing
+     - the logic has not been through the stock flow yet
+   * - model
+     - real-number SystemVerilog model, its 200 Hz replay of +-25 fF and its block-simulation parameters are not built yet
+   * - logic_flow
+     - the stock ORFS flow script for the logic, and the SPICE view of its netlist that the phases bench would simulate, are not built yet; the phases bench simulates the hand netlist of kit cells
+   * - make_model
+     - make model is not built yet
+   * - make_datasheet
+     - make datasheet is not built yet
+   * - fault_circuit_model
+     - planted circuit fault that moves a figure of the model: comes with the model
+   * - fault_logic
+     - planted logic fault: comes with the logic bench
+   * - function_cost
+     - the function deck costs 9.3 s of CPU a cycle at tt as the median of four pairs of hand runs (7.1 to 11.1 s) and 11.0 s in CI (commit 590101c), against 10 s; attempts recorded in doc/simulation_cost.rst
+   * - vcm_crossings
+     - with an ideal bench IBIAS, VCM = IBIAS x rppd leaves 1.1 V +-10 % at res wcs and 125 C (1.233 V) and at res bcs and -40 C (0.981 V), crossings outside the sign-off corners (make crossings); the res corner alone spans +-10 %
+   * - rppd_body_nets
+     - tool: the extracted core holds four nets of about 5 fF to VSS at the bodies of the OTA's rppd pieces, which signoff ties off through 1e15 Ohm; whether they stand for the resistor bodies, which would then float in every bench, is not settled
+
+.. end generated: pending

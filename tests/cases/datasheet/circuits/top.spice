@@ -1,0 +1,4 @@
+* top
+.subckt top in out vdd vss
+xcore in out vdd vss core
+.ends

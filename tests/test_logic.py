@@ -1,0 +1,103 @@
+# ==============================================================================
+# test_logic.py  figures of the logic benches and the flow
+# ==============================================================================
+
+import pytest
+
+from letra import flow, logic
+from letra.flow import FlowError
+from letra.logic import LogicError
+
+ROUTE_LOG = """\
+[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 18.
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = 3.
+[INFO DRT-0195] Start 2nd optimization iteration.
+[INFO DRT-0199]   Number of violations = 0.
+"""
+
+STA_LOG = """\
+Startpoint: D1 (clock source 'tap1')
+   0.1980   slack (MET)
+corner fast
+setup_slack_ns 19.8574
+hold_slack_ns 0.1658
+"""
+
+
+# ------------------------------------------------------------------ router
+def test_router_takes_last_count():
+    assert flow.router_violations(ROUTE_LOG) == 0
+    assert flow.router_violations(ROUTE_LOG.replace("= 0.", "= 7.")) == 7
+
+
+def test_router_without_count_fails():
+    with pytest.raises(FlowError):
+        flow.router_violations("[INFO DRT-0195] Start 0th optimization iteration.\n")
+    with pytest.raises(FlowError):
+        flow.router_violations("")
+
+
+def test_router_garbled_count_fails():
+    with pytest.raises(FlowError):
+        flow.router_violations("[INFO DRT-0199]   Number of violations = many.\n")
+
+
+# ------------------------------------------------------------------ slack
+def test_slack_reads_its_line():
+    assert flow.slack(STA_LOG, "setup_slack_ns") == pytest.approx(19.8574)
+    assert flow.slack(STA_LOG, "hold_slack_ns") == pytest.approx(0.1658)
+
+
+def test_negative_slack_is_kept():
+    assert flow.slack(STA_LOG.replace("0.1658", "-0.0420"), "hold_slack_ns") == pytest.approx(-0.042)
+
+
+def test_slack_missing_garbled_or_unconstrained_fails():
+    with pytest.raises(FlowError):
+        flow.slack(STA_LOG.replace("hold_slack_ns 0.1658\n", ""), "hold_slack_ns")
+    with pytest.raises(FlowError):
+        flow.slack(STA_LOG.replace("0.1658", "nan"), "hold_slack_ns")
+    with pytest.raises(FlowError):
+        flow.slack(STA_LOG.replace("0.1658", "x.2"), "hold_slack_ns")
+    with pytest.raises(FlowError):
+        flow.slack(STA_LOG.replace("0.1658", "1e+30"), "hold_slack_ns")
+    with pytest.raises(FlowError):
+        flow.slack(STA_LOG + "hold_slack_ns 0.2\n", "hold_slack_ns")
+
+
+def test_worst_corner_in_both_orders():
+    assert flow.worst({"slow": 0.395, "fast": 0.166}) == (0.166, "fast")
+    assert flow.worst({"fast": 0.395, "slow": 0.166}) == (0.166, "slow")
+    assert flow.worst({"slow": -1.0, "fast": 2.0}) == (-1.0, "slow")
+    with pytest.raises(FlowError):
+        flow.worst({})
+
+
+def test_flow_without_build_fails(tmp_path):
+    with pytest.raises(FlowError):
+        flow.figures(tmp_path, tmp_path)
+
+
+# ------------------------------------------------------------------ benches
+def test_bench_count_is_read():
+    text = "miss at 6750.000 ns, cycle 7: A1 to A2 gap\nlogic bench: 11067 checks, 3 missed\nfailures = 3\n"
+    assert logic.figure(text, "failures") == 3
+    assert logic.figure("unknown_outputs = 0\n", "unknown_outputs") == 0
+
+
+def test_bench_count_missing_twice_or_garbled_fails():
+    with pytest.raises(LogicError):
+        logic.figure("logic bench: 11067 checks, 3 missed\n", "failures")
+    with pytest.raises(LogicError):
+        logic.figure("failures = 1\nfailures = 0\n", "failures")
+    with pytest.raises(LogicError):
+        logic.figure("failures = x\n", "failures")
+    with pytest.raises(LogicError):
+        logic.figure("failures = -1\n", "failures")
+
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(LogicError):
+        logic.run_bench("failures", ["rtl/no_such_file.sv"], tmp_path)

@@ -16,61 +16,78 @@ The integrator's triangle wave is the analog level, and the decisions are the bi
  CLK, RST_N ─► delay line ─► logic ─► level shifters ─► switches   AOUTP/N ◄─ integrator 2 × 20 pF + CMFB
 ```
 
+The letra-sense datasheet in doc/ gives the pins, the operating conditions, every row with its minimum, typical
+and maximum over the corners and the source of each figure, the mismatch and crossing records, typical curves and
+the layout. `make datasheet` writes it, together with the table below.
+
 ## 1. Results
 
-The table below gives the worst figure of each row over the corners tt, slow_cold (ss, 3.0 V, −40 °C, passives
-wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs), from `signoff run signoff/letra.toml` on commit 590101c in a
-clean clone (`.ci/run`, 2026-12-21, 17.6 minutes, SIGNOFF OPEN). A figure marked extracted core comes from a bench
-that simulates the drawn charge amplifier's extracted netlist (capacitance only) with the other blocks as
-schematics with estimated wire loads; a figure marked schematic comes from a bench without the charge amplifier.
-No figure comes from the model. Rows marked own row are the project's, not the specification's.
+The corners are tt, slow_cold (ss, 3.0 V, −40 °C, passives wcs) and fast_hot (ff, 3.6 V, 125 °C, passives bcs).
+A figure marked extracted core comes from a bench that simulates the drawn charge amplifier's extracted netlist
+(capacitance only), with the other blocks as schematics with estimated wire loads. A figure marked schematic comes
+from a bench without the charge amplifier, and one marked model from the behavioural model. The logic rows come
+from its RTL simulation and its routed netlist. Rows marked own row are the project's, not the specification's,
+and stretch rows gate nothing.
 
-| Row | Limit | Worst figure | Source |
-|---|---|---|---|
-| Level at the bench sensor, tt | 47.5 to 52.5 fF | 49.71 fF (tt) | extracted core |
-| Level at the bench sensor, all corners | 45 to 55 fF | 49.14 fF (fast_hot) to 49.71 fF (tt) | extracted core |
-| Start-up after RST_N | 20 cycles | 8 cycles (tt) | extracted core |
-| Supply current, tt | 1.5 mA | 0.6473 mA (tt) | extracted core |
-| Sensitivity error at x | ±5 % | -1.692 % (fast_hot) | extracted core |
-| Nonlinearity at x, ±50 fF | 0.5 % | 0.02619 % (fast_hot) | extracted core |
-| Offset, mean ± 3σ of 10 samples | ±5 fF | -3.142 fF (tt, 3sigma of 10 samples) to 3.858 fF (tt, 3sigma of 10 samples) | extracted core |
-| Sensitivity change, 2 to 5 pF (slow_cold) | 1 % | 0.05839 % (slow_cold) | extracted core |
-| Input CM change, clamp opening to x (own row) | 3 mV | 1.516 mV (fast_hot) | extracted core |
-| Charge-amplifier phase margin, sense | 55° | 90.13 deg (fast_hot cpar=2p) | extracted core |
-| Charge-amplifier phase margin, reset | 45° | 86.54 deg (fast_hot cpar=2p) | extracted core |
-| Charge-amplifier CM loop margin | 45° | 58.28 deg (fast_hot) | extracted core |
-| Charge-amplifier loop crossover (own row) | 3.2 MHz | 4.333 MHz (fast_hot cpar=5p) | extracted core |
-| CDS loop margin, amplifying | 55° | 80.1 deg (fast_hot) | extracted core |
-| CDS loop margin, clamped | 45° | 78.82 deg (fast_hot) | extracted core |
-| CDS CM loop margin | 45° | 84.98 deg (slow_cold) | extracted core |
-| Integrator CM loop margin | 45° | 72.24 deg (slow_cold) | schematic |
-| OTA DC gain (own row) | 70 dB | 74.24 dB (fast_hot) | schematic |
-| OTA unity-gain frequency, 2 pF (own row) | 50 MHz | 53.19 MHz (fast_hot) | schematic |
-| DAC up/down step match (own row) | 0.05 % | 0.03677 % (slow_cold) | schematic |
-| DAC sweep ratio, nominal (own row) | ±3 % | 0.7396 % (slow_cold) | schematic |
-| DAC sweep ratio, mean ± 3σ of 10 samples (own row) | ±3 % | -1.79 % (tt, 3sigma of 10 samples) to 1.858 % (tt, 3sigma of 10 samples) | schematic |
-| Leak across the integrator (own row) | 4 GΩ | 7.007 GOhm (slow_cold) | schematic |
-| Comparator decision at 1 mV (own row) | 20 ns | 5.675 ns (slow_cold) | schematic |
-| Phase gaps at the switch gates (own row) | 2 ns | 2.73 ns (fast_hot) | schematic |
-| CMFB refresh phase separation (own row) | 2 ns | 6.64 ns (fast_hot) | schematic |
-| VCM (own row) | 0.99 to 1.21 V | 1.012 V (fast_hot) to 1.197 V (slow_cold) | schematic |
+<!-- begin generated: results -->
 
-The drawn core alone passes DRC and LVS and holds its phase margin at every corner in `signoff run
-signoff/charge_amp.toml` (SIGNOFF PASS in the same CI run). The logic's own VDDD current, which the function deck no
-longer holds because the logic runs as RTL there, is 0.17 µA at tt in the phases bench, against a supply current
-of about 0.65 mA.
+The table below gives the worst figure of each row over the corners, from `signoff run signoff/letra.toml` in the
+CI run of 590101c (verdict SIGNOFF OPEN).
 
-The rows and parts still open are listed in signoff/pending, which CI prints: the behavioural model with the
-resolution and model-agreement rows, the logic's bench, reset test and flow, the datasheet, the planted faults
-that come with the model and the logic, the function deck's CPU a cycle (9.3 s as the median of hand runs, 11.0 s
-in CI, against 10 s; doc/simulation_cost.rst), VCM at the res and temperature crossings, and a question on the
-extracted resistor bodies. The crossings (`make crossings` on commit 8371b7f, schematic) are recorded in
-doc/crossings.rst, and the mismatch set (`make mc` on commit 1eda26f, schematic core) in doc/mc.rst; both ran
-with the Gear integration of their day.
+| Row | Limit | Worst figure | Source | Status |
+|---|---|---|---|---|
+| Level at the bench sensor, tt | 47.5 to 52.5 fF | 49.71 fF (tt) | extracted core | met |
+| Level at the bench sensor | 45 to 55 fF | 49.14 fF (fast_hot) to 49.71 fF (tt) | extracted core | met |
+| Start-up after RST_N | ≤ 20 cycles | 8 cycles (tt) | extracted core | met |
+| Sensitivity error at x | −5 to 5 % | −1.692 % (fast_hot) to −0.7681 % (slow_cold) | extracted core | met |
+| Nonlinearity at x, ±50 fF | ≤ 0.5 % | 0.02619 % (fast_hot) | extracted core | met |
+| Input-referred offset, mean ± 3σ | −5 to 5 fF | −3.142 to 3.858 fF (tt, 3σ of 10 samples) | extracted core | met |
+| Sensitivity change, 2 to 5 pF | ≤ 1 % | 0.05839 % (slow_cold) | extracted core | met |
+| Charge-amplifier phase margin, sense | ≥ 55° | 90.13° (fast_hot cpar=2p) | extracted core | met |
+| Resolution in 1 kHz | ≤ 0.5 fF | none | model | not measured, pending |
+| Supply current | ≤ 1.5 mA | 0.6473 mA (tt) | extracted core | met |
+| Nonlinearity at x, ±50 fF (stretch) | ≤ 0.2 % | 0.02619 % (fast_hot) | extracted core | stretch, met |
+| Resolution in 1 kHz (stretch) | ≤ 0.2 fF | none | model | stretch, not measured |
+| Charge-amplifier phase margin, reset | ≥ 45° | 86.54° (fast_hot cpar=2p) | extracted core | met |
+| Charge-amplifier CM loop margin | ≥ 45° | 58.28° (fast_hot) | extracted core | met |
+| CDS loop margin, amplifying | ≥ 55° | 80.1° (fast_hot) | extracted core | met |
+| CDS loop margin, clamped | ≥ 45° | 78.82° (fast_hot) | extracted core | met |
+| CDS CM loop margin | ≥ 45° | 84.98° (slow_cold) | extracted core | met |
+| Integrator CM loop margin | ≥ 45° | 72.24° (slow_cold) | schematic | met |
+| Model against transistor sensitivity | ≤ 2 % | none | model | not measured, pending |
+| Logic bench failures | ≤ 0 checks | none | RTL | not measured, pending |
+| Unknown outputs after reset | ≤ 0 outputs | none | RTL | not measured, pending |
+| Logic setup slack | ≥ 0 ns | none | routed netlist | not measured, pending |
+| Logic hold slack | ≥ 0 ns | none | routed netlist | not measured, pending |
+| Logic routing violations | ≤ 0 violations | none | routed netlist | not measured, pending |
+| DAC up/down step match (own row) | ≤ 0.05 % | 0.03677 % (slow_cold) | schematic | met |
+| DAC sweep ratio, nominal (own row) | −3 to 3 % | −0.284 % (fast_hot) to 0.7396 % (slow_cold) | schematic | met |
+| DAC sweep ratio, mean ± 3σ (own row) | −3 to 3 % | −1.79 to 1.858 % (tt, 3σ of 10 samples) | schematic | met |
+| Comparator decision at 1 mV (own row) | ≤ 20 ns | 5.675 ns (slow_cold) | schematic | met |
+| Leak across the integrator (own row) | ≥ 4 GΩ | 7.007 GΩ (slow_cold) | schematic | met |
+| OTA DC gain (own row) | ≥ 70 dB | 74.24 dB (fast_hot) | schematic | met |
+| OTA unity-gain frequency, 2 pF (own row) | ≥ 50 MHz | 53.19 MHz (fast_hot) | schematic | met |
+| Phase gaps at the switch gates (own row) | ≥ 2 ns | 2.73 ns (fast_hot) | schematic | met |
+| CMFB refresh phase separation (own row) | ≥ 2 ns | 6.64 ns (fast_hot) | schematic | met |
+| VCM (own row) | 0.99 to 1.21 V | 1.012 V (fast_hot) to 1.197 V (slow_cold) | schematic | met |
+| Charge-amplifier loop crossover (own row) | ≥ 3.2 MHz | 4.333 MHz (fast_hot cpar=5p) | extracted core | met |
+| Input CM change, clamp opening to x (own row) | ≤ 3 mV | 1.516 mV (fast_hot) | extracted core | met |
+
+<!-- end generated: results -->
+
+The drawn core alone is judged by `signoff run signoff/charge_amp.toml`, which checks DRC, LVS and its phase
+margin at every corner, and the datasheet gives its verdict in the same run. The logic's own VDDD current, which
+the function deck no longer holds because the logic runs as RTL there, is 0.17 µA at tt in the phases bench,
+against a supply current of about 0.65 mA.
+
+The rows and parts still open are listed in signoff/pending, which CI prints, and in the datasheet. The crossings
+(`make crossings` on commit 8371b7f, schematic) and the mismatch set (`make mc` on commit 1eda26f, schematic core)
+are recorded in doc/, and both ran with the Gear integration of their day.
 
 ## 2. Use
 
-The two commands are:
+The two commands are below. Both first install what the project imports (`pip install -r requirements.txt`) and
+build the logic for co-simulation, so they also run on a fresh machine.
 
 | Command               | What it does                                                                          |
 |-----------------------|---------------------------------------------------------------------------------------|
@@ -80,8 +97,21 @@ The two commands are:
 `make layout` draws the charge-amplifier core into build/gds/charge_amp.gds and writes doc/charge_amp_layout.png.
 `make mc` runs 30 fixed-seed mismatch samples of the offset and DAC sweep benches, `make crossings` runs the short
 block benches at the crossings of the ranges, and `make corners` runs the front end and the whole converter at the
-three corners; each records its result in doc/, failures too. `.ci/run` installs what the project uses and runs
-`make test`.
+three corners. Each records its result in doc/, failures too. `make model` runs the behavioural model at tt and
+leaves its 200 Hz replay in build/model/replay.csv. `.ci/run` installs what the project uses and runs `make test`.
+
+`make datasheet` rewrites the generated parts of the datasheet, its plots and the results table above from
+signoff's values.csv and report.json of a sign-off run, the values.csv of `make mc` and the model's replay. It
+also sweeps the charge-amplifier loop from 1 to 6 pF of parasitic capacitance for the phase-margin plot. Missing
+results are built first (`make signoff`, `make mc`, `make model`), which takes long from a clean clone (the
+sign-off run alone took 17.6 minutes in CI). Results that exist can be named instead, for example:
+
+```
+make datasheet RUN=build/signoff/letra RUN_NAME="CI run of 1a2b3c4" MC=build/mc/spec/values.csv \
+    MC_NAME="make mc on commit 1a2b3c4" REPLAY=build/model/replay.csv
+```
+
+It fails, and writes nothing, when a row's figure or a file that it reads is missing, and names each one.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Icarus Verilog
 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -114,8 +144,8 @@ The folders hold the following.
 | rtl/       | The logic (reset synchroniser, phase decode, BITS register) in SystemVerilog          |
 | layout/    | The drawing script of the charge-amplifier core (kit KLayout PCells)                 |
 | benches/   | ngspice decks that the sign-off configurations run, and the logic's co-simulation include |
-| letra/     | Python measurement code used by the benches' post scripts, the point runner and the record writer |
-| tests/     | pytest tests of the measurement code, and the planted faults                          |
+| letra/     | Python measurement code used by the benches' post scripts, the point runner, the record writer and the datasheet generator |
+| tests/     | pytest tests of the measurement code and the datasheet generator, their cases, and the planted faults |
 | signoff/   | Sign-off configurations, the copies of the locked limits, and the pending list        |
 | sweeps/    | The crossings configuration that `make crossings` runs                                |
-| doc/       | Design review, design failures, simulation cost, recorded runs and the layout plot    |
+| doc/       | Datasheet and its plots, design review, design failures, simulation cost, recorded runs and the layout plot |

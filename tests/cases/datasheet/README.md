@@ -1,0 +1,7 @@
+# toy
+
+<!-- begin generated: results -->
+old table
+<!-- end generated: results -->
+
+Kept text.

@@ -98,7 +98,9 @@ build the logic for co-simulation, so they also run on a fresh machine.
 `make mc` runs 30 fixed-seed mismatch samples of the offset and DAC sweep benches, `make crossings` runs the short
 block benches at the crossings of the ranges, and `make corners` runs the front end and the whole converter at the
 three corners. Each records its result in doc/, failures too. `make model` runs the behavioural model at tt and
-leaves its 200 Hz replay in build/model/replay.csv. `.ci/run` installs what the project uses and runs `make test`.
+leaves its 200 Hz replay in build/model/replay.csv. `make logic` runs the stock OpenROAD flow on the logic and
+writes the SPICE view of its netlist to build/logic/phases.spice, which CI compares with the committed
+circuits/phases.spice, and `make view` copies it there. `.ci/run` installs what the project uses and runs `make test`.
 
 `make datasheet` rewrites the generated parts of the datasheet, its plots and the results table above from
 signoff's values.csv and report.json of a sign-off run, the values.csv of `make mc` and the model's replay. It
@@ -140,12 +142,14 @@ The folders hold the following.
 
 | Folder     | Contents                                                                              |
 |------------|---------------------------------------------------------------------------------------|
-| circuits/  | One SPICE subcircuit a block on sg13_hv MOS, cap_cmim and rppd, and the top level     |
+| circuits/  | One SPICE subcircuit a block on sg13_hv MOS, cap_cmim and rppd, and the top level; phases.spice is the SPICE view of the routed logic, written by `make logic` |
 | rtl/       | The logic (reset synchroniser, phase decode, BITS register) in SystemVerilog          |
+| model/     | The real-number SystemVerilog model of the converter and its stimulus testbench       |
+| flow/      | The stock OpenROAD flow settings, constraints and scripts for the logic, and the SPICE-view generator |
 | layout/    | The drawing script of the charge-amplifier core (kit KLayout PCells)                 |
 | benches/   | ngspice decks that the sign-off configurations run, and the logic's co-simulation include |
 | letra/     | Python measurement code used by the benches' post scripts, the point runner, the record writer and the datasheet generator |
-| tests/     | pytest tests of the measurement code and the datasheet generator, their cases, and the planted faults |
+| tests/     | pytest tests of the measurement code, the model bench and the datasheet generator, their cases, the logic's Icarus testbenches (tests/logic/) and the planted faults |
 | signoff/   | Sign-off configurations, the copies of the locked limits, and the pending list        |
 | sweeps/    | The crossings configuration that `make crossings` runs                                |
 | doc/       | Datasheet and its plots, design review, design failures, simulation cost, recorded runs and the layout plot |

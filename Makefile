@@ -87,6 +87,20 @@ crossings: rtl
 	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) -m letra.record crossings build/crossings.log doc/crossings.rst
 
+# The whole loop at five points 24.1 fF apart, 92.5 times the sweep step, so
+# neighbours land on opposite phases of the lattice residual. A point off the
+# bench sensor misses function_tt, so the run goes on past it.
+LINEARITY_FF := -47 -22.9 1.2 25.3 49.4
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+linearity: install layout
+	@mkdir -p build
+	-$(SIGNOFF) sim $(CONFIG) function --corner tt --at cdiff=$(subst $(space),$(comma),$(LINEARITY_FF:%=%f)) -j 5 \
+	    --out build/linearity > build/linearity.log 2>&1
+	$(PYTHON) -m letra.record linearity build/linearity/spec/values.csv doc/linearity.rst $(LINEARITY_FF)
+
 # ------------------------------------------------------------------ model
 # The model bench at tt. The replay of a 200 Hz sine of +-25 fF, one row a
 # cycle, is left at build/model/replay.csv for the datasheet.

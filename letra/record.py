@@ -7,6 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from letra import measure
 from letra.measure import MeasureError
 
 SUMMARY = re.compile(r"^(\w[\w-]*) (\w+)((?: [^:]*)?): (.*)$")
@@ -14,6 +17,7 @@ NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
 ROW = re.compile(r"^row (\w+), (met|missed) on the ([\w ]+?): (.*) at (\S+?)(?:;|$)(.*)$")
 SAMPLES = re.compile(r"3sigma of (\d+) samples")
+SENSOR = re.compile(r"\bcdiff=(-?\d+(?:\.\d+)?)f\b")
 FAILED_RUNS = re.compile(r"^(\w[\w-]*) (\w+)[^:]*: (\d+) of (\d+) runs? failed")
 
 
@@ -86,6 +90,44 @@ def write_mc(values_csv, out, rows=("offset", "dac_sweep_mismatch")):
     Path(out).write_text("\n".join(lines) + "\n")
 
 
+def levels(values_csv, row="function"):
+    """{C+ - C- in fF: level in fF} of a row swept over cdiff in a signoff values.csv."""
+    found, units = {}, set()
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] != row:
+                continue
+            match = SENSOR.search(record["where"])
+            if not match:
+                raise MeasureError(f"{values_csv}: {row} at '{record['where']}' names no cdiff in fF")
+            cdiff = float(match[1])
+            if cdiff in found:
+                raise MeasureError(f"{values_csv}: {row} holds cdiff={match[1]}f twice")
+            found[cdiff] = float(record["value"])
+            units.add(record["unit"])
+    if units != {"fF"}:
+        raise MeasureError(f"{values_csv}: {row} needs levels in fF, found units {sorted(units) or 'none'}")
+    return found
+
+
+def write_linearity(values_csv, out, points):
+    found = levels(values_csv)
+    missing = [cdiff for cdiff in points if cdiff not in found]
+    if missing:
+        raise MeasureError(f"{values_csv}: no level at " + ", ".join(f"{cdiff:g} fF" for cdiff in missing))
+    cdiff = np.array(points)
+    level = np.array([found[point] for point in points])
+    slope, intercept, nonlinearity = measure.best_fit(cdiff, level)
+    lines = [".. Written by python3 -m letra.record linearity from a signoff values.csv (make linearity).", "",
+             f"The whole loop at tt, level averaged over the last 64 cycles: best-fit slope {slope:.5g}, offset "
+             f"{intercept:.4g} fF, nonlinearity {nonlinearity:.4g} % of the {np.ptp(cdiff):.4g} fF span.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - C+ − C− (fF)\n     - Level (fF)\n     - Residual from the fit (fF)"]
+    for point, value in zip(cdiff, level):
+        lines.append(f"   * - {point:g}\n     - {value:.5g}\n     - {value - (slope * point + intercept):.3g}")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def crossing_rows(log):
     """Row verdicts and failed runs of a signoff sim log, as (corner, row, verdict, text)."""
     rows = []
@@ -122,8 +164,11 @@ def main(argv):
             write_crossings(argv[2], argv[3])
         elif len(argv) == 4 and argv[1] == "mc":
             write_mc(argv[2], argv[3])
+        elif len(argv) >= 6 and argv[1] == "linearity":
+            write_linearity(argv[2], argv[3], [float(point) for point in argv[4:]])
         else:
-            print("usage: python3 -m letra.record sim LOG NAME... | corners LOG OUT | crossings LOG OUT | mc VALUES_CSV OUT", file=sys.stderr)
+            print("usage: python3 -m letra.record sim LOG NAME... | corners LOG OUT | crossings LOG OUT | mc VALUES_CSV OUT"
+                  " | linearity VALUES_CSV OUT FF FF FF...", file=sys.stderr)
             return 2
     except (MeasureError, OSError, ValueError) as error:
         print(f"record: {error}", file=sys.stderr)

@@ -82,3 +82,35 @@ def test_crossings_refuse_a_log_without_verdicts(tmp_path):
     path.write_text("Not a sign-off.\n")
     with pytest.raises(MeasureError):
         record.crossing_rows(path)
+
+
+LINEARITY = """row,where,value,unit,netlist
+function_tt,tt cdiff=-47f,-46.9,fF,schematic
+function,tt cdiff=-47f,-46.9,fF,schematic
+function,tt cdiff=1.2f,1.3,fF,schematic
+function,tt cdiff=49.4f,49.2,fF,schematic
+"""
+
+
+def test_linearity_fits_the_swept_levels(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(LINEARITY)
+    assert record.levels(values) == {-47.0: -46.9, 1.2: 1.3, 49.4: 49.2}
+    out = tmp_path / "linearity.rst"
+    record.write_linearity(values, out, [-47, 1.2, 49.4])
+    text = out.read_text()
+    assert "nonlinearity" in text and text.count("   * - ") == 4
+
+
+def test_linearity_refuses_a_missing_point(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(LINEARITY)
+    with pytest.raises(MeasureError, match="25.3 fF"):
+        record.write_linearity(values, tmp_path / "linearity.rst", [-47, 1.2, 25.3, 49.4])
+
+
+def test_linearity_refuses_a_level_without_cdiff(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nfunction,tt,49.7,fF,schematic\n")
+    with pytest.raises(MeasureError):
+        record.levels(values)

@@ -78,6 +78,7 @@ LABELS = {
     "bias_vcm":                "VCM",
     "ca_settling":             "Charge-amplifier loop crossover",
     "input_cm_change":         "Input CM change, clamp opening to x",
+    "loop_nonlinearity":       "Loop nonlinearity, ±50 fF in 1 kHz",
 }
 
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|not measured)")

@@ -105,8 +105,10 @@ def levels(values_csv, row="function"):
                 raise MeasureError(f"{values_csv}: {row} holds cdiff={match[1]}f twice")
             found[cdiff] = float(record["value"])
             units.add(record["unit"])
+    if not found:
+        raise MeasureError(f"{values_csv}: no level of row {row}")
     if units != {"fF"}:
-        raise MeasureError(f"{values_csv}: {row} needs levels in fF, found units {sorted(units) or 'none'}")
+        raise MeasureError(f"{values_csv}: {row} needs levels in fF, found units {sorted(units)}")
     return found
 
 

@@ -96,8 +96,10 @@ build the logic for co-simulation, so they also run on a fresh machine.
 
 `make layout` draws the charge-amplifier core into build/gds/charge_amp.gds and writes doc/charge_amp_layout.png.
 `make mc` runs 30 fixed-seed mismatch samples of the offset and DAC sweep benches, `make crossings` runs the short
-block benches at the crossings of the ranges, and `make corners` runs the front end and the whole converter at the
-three corners. Each records its result in doc/, failures too. `make model` runs the behavioural model at tt and
+block benches at the crossings of the ranges, `make corners` runs the front end and the whole converter at the
+three corners, and `make linearity` runs the whole converter at tt at five sensor values 24.1 fF apart (92.5 sweep
+steps, so that neighbours meet opposite phases of the lattice residual). Each records its result in doc/, failures
+too. `make model` runs the behavioural model at tt and
 leaves its 200 Hz replay in build/model/replay.csv. `make logic` runs the stock OpenROAD flow on the logic and
 writes the SPICE view of its netlist to build/logic/phases.spice, which CI compares with the committed
 circuits/phases.spice, and `make view` copies it there. `.ci/run` installs what the project uses and runs `make test`.

@@ -7,6 +7,10 @@
 * than 1e-5 of itself a cycle from then on (+-50 fF at every corner), and the
 * run stops before the CLK rise, whose edges cost the most time points.
 
+* A 1 TOhm shunt on every node carries the comparator latch through the supply
+* ramp, where its nodes float (design failure 2.13).
+.options rshunt=1e12
+
 vyp    yp_src 0 pwl(0 0 0.5u 0 {tramp} 1.1)
 ryp    yp_src YP 1k
 cyp    YP 0 20p

@@ -76,6 +76,10 @@ xcfref  0 0 cap_cmim w=12.86u l=12.86u
 * (design failure 2.12), so only this deck takes it.
 .options klu
 
+* A 1 TOhm shunt on every node carries the comparator latch through the supply
+* ramp, where its nodes float (design failure 2.13).
+.options rshunt=1e12
+
 .tran 20n {tstop} uic
 .meas tran idda avg i(vdda) from={tstop-64*period} to={tstop}
 .meas tran iddd avg i(vddd) from={tstop-64*period} to={tstop}

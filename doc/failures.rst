@@ -297,8 +297,8 @@ ramp, while the function deck ran with it at every corner; only the function dec
 2.13 Comparator latch in the supply ramp
 ---------------------------------------
 
-Once the co-simulated logic's input loads were those of the routed netlist (DECL 11.0 fF instead of 1.4 fF), the
-−50 fF point of the frontend, parasitic and model benches stopped at tt with 'timestep too small' at 0.94 µs, in the
+Once the co-simulated logic's input loads were those of the routed netlist (DECL 11.0 fF instead of 1.4 fF), the −50
+fF point of the frontend, parasitic and model benches stopped at tt with 'timestep too small' at 0.94 µs, in the
 supply ramp (CI run of 71f0854). Gear integration let that point through, but stopped the −25 fF point at 0.93 µs
 (CI run of 4e72941). In both runs the last time points show the comparator's SR latch (SET and RESETB) regenerating
 at VDDA = 0.95 V, long before the first strobe, from nodes on which every device is still off, and the load on DECL
@@ -306,9 +306,12 @@ appears only to have moved the time points onto or off the stop. A 1 TΩ shunt f
 gives those nodes a conductance, and both points then ran to their end with the trapezoidal rule, x within 0.15 µV
 of the CI run of 590101c. The shunt was first set in the front-end points alone (CI run of d4cb3ea, every bench to
 its end). The whole converter at +25.3 fF (`make linearity`) then stopped the same way at 0.93 µs, and ran through
-the ramp with the shunt, as did the function deck at the three corners and the ten offset samples (hand runs to
-1.6 µs). The shunt is now set for every bench. Its leak, 1 pA at 1 V, is far below the femtocoulomb charges that
-the benches measure.
+the ramp with the shunt, as did the function deck at the three corners and the ten offset samples (hand runs to 1.6
+µs). Set for every bench, the shunt then stopped the model bench's comparator deck at slow_cold at 6.5 µs, just
+after a strobe of its y ramp, with the same kind of stop ("trouble with node ibcmps", CI run of 32f2634), though
+that deck had run to its end without it. The shunt is therefore set only in the two decks that stopped in the ramp,
+the function deck and the front-end points, and every deck now runs as it did in a CI run that reached its end. Its
+leak, 1 pA at 1 V, is far below the femtocoulomb charges that the benches measure.
 
 3. Layout
 =========

@@ -81,8 +81,8 @@ the function deck no longer holds because the logic runs as RTL there, is 0.17 Â
 against a supply current of about 0.65 mA.
 
 The rows and parts still open are listed in signoff/pending, which CI prints, and in the datasheet. The crossings
-(`make crossings` on commit 8371b7f, schematic) and the mismatch set (`make mc` on commit 1eda26f, schematic core)
-are recorded in doc/, and both ran with the Gear integration of their day.
+(`make crossings` on commit 8371b7f, schematic, Gear integration) and the mismatch set (`make mc` on commit fe8a25e,
+extracted core, before every bench took the node shunt of design failure 2.13) are recorded in doc/.
 
 ## 2. Use
 

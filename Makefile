@@ -117,13 +117,14 @@ model: rtl layout
 
 # ------------------------------------------------------------------ datasheet
 # RUN, MC and REPLAY may point at results that exist; the default ones are
-# built when absent. RUN_NAME and MC_NAME are the words that name them.
-RUN      ?= build/signoff/letra
-MC       ?= build/mc/spec/values.csv
-REPLAY   ?= build/model/replay.csv
-RUN_NAME ?= local run
-MC_NAME  ?= make mc, local run
-PM_SWEEP := build/datasheet/pm
+# built when absent. RUN_NAME, MC_NAME and REPLAY_NAME are the words that name them.
+RUN         ?= build/signoff/letra
+MC          ?= build/mc/spec/values.csv
+REPLAY      ?= build/model/replay.csv
+RUN_NAME    ?= local run
+MC_NAME     ?= make mc, local run
+REPLAY_NAME ?= make model at tt, local run
+PM_SWEEP    := build/datasheet/pm
 
 datasheet: install layout
 	@test -f $(RUN)/report.json || test "$(RUN)" != build/signoff/letra || $(MAKE) signoff
@@ -133,7 +134,7 @@ datasheet: install layout
 	$(SIGNOFF) sim $(CONFIG) ca_loop --at cpar=1p,2p,3p,4p,5p,6p --out $(PM_SWEEP) > $(PM_SWEEP).log 2>&1 \
 	    || { tail -20 $(PM_SWEEP).log; exit 1; }
 	$(PYTHON) -m letra.datasheet --run $(RUN) --run-name "$(RUN_NAME)" --mc $(MC) --mc-name "$(MC_NAME)" \
-	    --replay $(REPLAY) --pm $(PM_SWEEP)
+	    --replay $(REPLAY) --replay-name "$(REPLAY_NAME)" --pm $(PM_SWEEP)
 
 # ------------------------------------------------------------------ layout
 # Both outputs are generated. The GDS stays in build/; the PNG is committed

@@ -202,7 +202,7 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 
 .. begin generated: characteristics
 
-The figures come from ``signoff run signoff/letra.toml`` in the CI run of 590101c. Min and max are taken over every
+The figures come from ``signoff run signoff/letra.toml`` in the CI run of c33fb41. Min and max are taken over every
 corner and condition of a row, and typ is the tt figure nearest the limit (the mean for a mismatch row).
 
 4.1 Specification rows
@@ -236,7 +236,7 @@ The rows of the specification, with the main-function and stability rows, are he
      - every corner
      - 49.14
      - 49.71
-     - 49.71
+     - 49.84
      - 45 to 55
      - fF
      - extracted core
@@ -253,17 +253,17 @@ The rows of the specification, with the main-function and stability rows, are he
    * - Sensitivity error at x
      - every corner
      - −1.692
-     - −0.8825
-     - −0.7681
+     - −0.8826
+     - −0.7682
      - −5 to 5
      - %
      - extracted core
      - met
    * - Nonlinearity at x, ±50 fF
      - every corner
-     - 1.184e-05
-     - 6.542e-05
-     - 0.02619
+     - 3.37e-05
+     - 8.267e-05
+     - 0.02609
      - ≤ 0.5
      - %
      - extracted core
@@ -279,9 +279,9 @@ The rows of the specification, with the main-function and stability rows, are he
      - met
    * - Sensitivity change, 2 to 5 pF
      - slow_cold
-     - 0.05839
+     - 0.05828
      - 
-     - 0.05839
+     - 0.05828
      - ≤ 1
      - %
      - extracted core
@@ -297,13 +297,13 @@ The rows of the specification, with the main-function and stability rows, are he
      - met
    * - Resolution in 1 kHz
      - every corner
-     - 
-     - 
-     - 
+     - 0.05544
+     - 0.05872
+     - 0.06973
      - ≤ 0.5
      - fF
      - model
-     - not measured, pending
+     - met
    * - Supply current
      - tt
      - 0.6473
@@ -315,22 +315,22 @@ The rows of the specification, with the main-function and stability rows, are he
      - met
    * - Nonlinearity at x, ±50 fF
      - every corner
-     - 1.184e-05
-     - 6.542e-05
-     - 0.02619
+     - 3.37e-05
+     - 8.267e-05
+     - 0.02609
      - ≤ 0.2
      - %
      - extracted core
      - stretch, met
    * - Resolution in 1 kHz
      - every corner
-     - 
-     - 
-     - 
+     - 0.05544
+     - 0.05872
+     - 0.06973
      - ≤ 0.2
      - fF
      - model
-     - stretch, not measured
+     - stretch, met
    * - Charge-amplifier phase margin, reset
      - every corner, cpar 2 and 5 pF
      - 86.54
@@ -387,58 +387,58 @@ The rows of the specification, with the main-function and stability rows, are he
      - met
    * - Model against transistor sensitivity
      - every corner
-     - 
-     - 
-     - 
+     - 0.1032
+     - 0.1032
+     - 0.5504
      - ≤ 2
      - %
      - model
-     - not measured, pending
+     - met
    * - Logic bench failures
      - one run
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
      - ≤ 0
      - checks
      - RTL
-     - not measured, pending
+     - met
    * - Unknown outputs after reset
      - one run
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
      - ≤ 0
      - outputs
      - RTL
-     - not measured, pending
+     - met
    * - Logic setup slack
      - one run
-     - 
-     - 
-     - 
+     - 19.65
+     - 19.65
+     - 19.65
      - ≥ 0
      - ns
      - routed netlist
-     - not measured, pending
+     - met
    * - Logic hold slack
      - one run
-     - 
-     - 
-     - 
+     - 0.1658
+     - 0.1658
+     - 0.1658
      - ≥ 0
      - ns
      - routed netlist
-     - not measured, pending
+     - met
    * - Logic routing violations
      - one run
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
      - ≤ 0
      - violations
      - routed netlist
-     - not measured, pending
+     - met
 
 4.2 Project rows
 ----------------
@@ -523,18 +523,18 @@ The project's own rows below hold the block budgets that the design rests on.
      - met
    * - Phase gaps at the switch gates
      - every corner
-     - 2.73
-     - 3.46
-     - 4.85
+     - 2.68
+     - 3.4
+     - 4.73
      - ≥ 2
      - ns
      - schematic
      - met
    * - CMFB refresh phase separation
      - every corner
-     - 6.64
-     - 7.81
-     - 10.3
+     - 6.59
+     - 7.75
+     - 10.18
      - ≥ 2
      - ns
      - schematic
@@ -559,12 +559,21 @@ The project's own rows below hold the block budgets that the design rests on.
      - met
    * - Input CM change, clamp opening to x
      - every corner
-     - 0.5
-     - 0.519
-     - 1.516
+     - 0.46
+     - 0.46
+     - 1.971
      - ≤ 3
      - mV
      - extracted core
+     - met
+   * - Loop nonlinearity, ±50 fF in 1 kHz
+     - every corner
+     - 0.09601
+     - 0.09713
+     - 0.1055
+     - ≤ 0.15
+     - %
+     - model
      - met
 
 
@@ -581,7 +590,7 @@ The sign-off run holds the offset and the DAC sweep ratio to their limits with 1
 
 .. begin generated: mismatch
 
-The longer mismatch set (make mc on commit 1eda26f) gives the figures below, with fixed seeds at tt.
+The longer mismatch set (make mc on commit fe8a25e) gives the figures below, with fixed seeds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -597,13 +606,13 @@ The longer mismatch set (make mc on commit 1eda26f) gives the figures below, wit
      - Source
    * - Input-referred offset
      - 30
-     - −0.1415
-     - 0.9445
-     - −2.975
-     - 2.692
+     - 0.1642
+     - 1.015
+     - −2.88
+     - 3.209
      - −5 to 5
      - fF
-     - schematic
+     - extracted core
    * - DAC sweep ratio
      - 30
      - −0.01365
@@ -625,6 +634,18 @@ with res and cap wcs). Every row held except VCM at the passive crossings. With 
 IBIAS times an rppd resistor, so it reaches 1.233 V at res wcs and 125 °C and 0.981 V at res bcs and −40 °C,
 against 0.99 to 1.21 V. This case stays open, and the crossings record lists every row with its figure.
 
+5.3 Linearity of the loop
+-------------------------
+
+Three figures hold the linearity. The front end's nonlinearity at x (section 4.1) comes from five loop-free points
+on the extracted core. The loop's own nonlinearity over ±50 fF, in the 1 kHz band, comes from the model's
+noise-free ramp with the block parameters of each corner (own row loop_nonlinearity, section 4.2), and holds the
+lattice residual, the sweep ratio, the step match and a leak at the 4 GΩ bound. ``make linearity`` runs the whole
+converter at tt at five sensor values 24.1 fF apart, with the level averaged over the last 64 cycles, and the
+linearity record in the documentation keeps the result. On commit 5f41eb9 (extracted core) it gave a best-fit
+slope of 0.98749, an offset of 0.170 fF and a nonlinearity of 0.039 % of the 96.4 fF span, the largest residual
+being 0.037 fF at 25.3 fF.
+
 6. Typical curves
 =================
 
@@ -635,13 +656,14 @@ The curves below come from the data files that the benches write, in the runs th
 .. figure:: frontend_transfer.png
    :width: 100%
 
-   Transfer of the front end at x, the sampled CDS output, at the three corners (extracted core, frontend bench).
+   Transfer of the front end at x, the sampled CDS output, at the three corners (extracted core, frontend bench, CI
+   run of c33fb41).
 
 .. figure:: function_level.png
    :width: 100%
 
    Analog level of the whole converter at tt with the bench sensor, read as capacitance (extracted core, function
-   bench).
+   bench, CI run of c33fb41).
 
 .. figure:: phase_margin.png
    :width: 100%
@@ -653,11 +675,20 @@ The curves below come from the data files that the benches write, in the runs th
 .. figure:: offset_histogram.png
    :width: 100%
 
-   Offset of the 30 mismatch samples (make mc on commit 1eda26f, schematic). Dashed lines are mean ± 3σ, grey lines
-   the limits. The trip point is read halfway between two strobes of the bench's ramp, so the samples fall on its
-   step.
+   Offset of the 30 mismatch samples (make mc on commit fe8a25e, extracted core). Dashed lines are mean ± 3σ, grey
+   lines the limits. The trip point is read halfway between two strobes of the bench's ramp, so the samples fall on
+   its step.
 
-The model replay plot is missing from this build (cannot read build/model/replay.csv: No such file or directory).
+.. figure:: replay.png
+   :width: 100%
+
+   The behavioural model replaying a 200 Hz sine of ±25 fF at tt: the level over the last two periods of the sine,
+   and the ones density of the bitstream over 64 cycles (model, model bench at tt in the CI run of c33fb41).
+
+.. figure:: replay_spectrum.png
+   :width: 100%
+
+   Spectrum of the replayed level (model, model bench at tt in the CI run of c33fb41).
 
 
 .. end generated: curves
@@ -695,34 +726,10 @@ The items below are open in the sign-off configuration, and CI prints them with 
 
    * - Item
      - Reason
-   * - letra:spec:resolution
-     - the behavioural model is not built yet, so model.resolution_ff has no bench
-   * - letra:spec:model_agreement
-     - the behavioural model is not built yet, so model.sensitivity_match_pct has no bench
-   * - letra:spec:logic_bench
-     - the logic's self-checking bench around the model is not built yet (the RTL is, rtl/phase_logic.sv)
-   * - letra:spec:logic_reset
-     - the logic's Icarus reset test is not built yet
-   * - letra:spec:logic_setup
-     - the logic has not been through the stock flow yet
-   * - letra:spec:logic_hold
-     - the logic has not been through the stock flow yet
-   * - letra:spec:logic_routing
-     - the logic has not been through the stock flow yet
-   * - model
-     - real-number SystemVerilog model, its 200 Hz replay of +-25 fF and its block-simulation parameters are not built yet
-   * - logic_flow
-     - the stock ORFS flow script for the logic, and the SPICE view of its netlist that the phases bench would simulate, are not built yet; the phases bench simulates the hand netlist of kit cells
-   * - make_model
-     - make model is not built yet
-   * - make_datasheet
-     - make datasheet is not built yet
-   * - fault_circuit_model
-     - planted circuit fault that moves a figure of the model: comes with the model
-   * - fault_logic
-     - planted logic fault: comes with the logic bench
    * - function_cost
-     - the function deck costs 9.3 s of CPU a cycle at tt as the median of four pairs of hand runs (7.1 to 11.1 s) and 11.0 s in CI (commit 590101c), against 10 s; attempts recorded in doc/simulation_cost.rst
+     - the function deck costs 9.3 s of CPU a cycle at tt as the median of four pairs of hand runs (7.1 to 11.1 s) and 10.2 s in CI (commit c33fb41), against 10 s; attempts recorded in doc/simulation_cost.rst
+   * - ci_cost
+     - CI of commit c33fb41 took 124.8 CPU-minutes and 22.0 minutes of wall time against 120 and 30; the run of d4cb3ea, with the same benches and the node shunt in the front-end points alone, took 91.2; CPU time on this machine varies by up to 40 %; attempts recorded in doc/simulation_cost.rst
    * - vcm_crossings
      - with an ideal bench IBIAS, VCM = IBIAS x rppd leaves 1.1 V +-10 % at res wcs and 125 C (1.233 V) and at res bcs and -40 C (0.981 V), crossings outside the sign-off corners (make crossings); the res corner alone spans +-10 %
    * - rppd_body_nets

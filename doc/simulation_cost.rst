@@ -94,9 +94,10 @@ integration 504.
      - 11.1
 
 Side by side, the deck as it is now took 64 to 77 % of the CPU of the earlier options. Its four pairs give 7.1 to
-11.1 s a cycle, 9.3 s as the median. In the CI run below, where every core runs a simulation, the function deck at
-tt took 16.5 minutes for its 93 µs, 11.0 s a cycle with the supply ramp and the reset left out
-(518 time points a cycle, at the run's mean of 21.3 ms a point); the CI run of commit 7d98c01 took 14.8 s a microsecond.
+11.1 s a cycle, 9.3 s as the median. In the CI run of commit 590101c, where every core runs a simulation, the
+function deck at tt took 16.5 minutes for its 93 µs, 11.0 s a cycle with the supply ramp and the reset left out (518
+time points a cycle, at the run's mean of 21.3 ms a point), and 10.2 s in that of c33fb41 (section 4); the CI run
+of commit 7d98c01 took 14.8 s a microsecond.
 The budget of 10 s is met by the median but not by every run, nor under CI's load, so the item stays in
 signoff/pending with these figures.
 
@@ -153,8 +154,9 @@ CI on 8 cores. The table lists what was tried, on copies of the CI run's decks a
      - not taken: with 1.67 fF steps, eight of ten samples read the same trip point, which the row's 3σ of ten
        samples cannot resolve
 
-With these, the function deck costs 9.3 s a cycle as the median of four pairs of hand runs and 11.0 s in CI,
-and CI took 111.7 CPU-minutes against 120 (section 4). What is left for the function deck would change the
+With these, the function deck costs 9.3 s a cycle as the median of four pairs of hand runs and 11.0 s in the CI
+run of 590101c, and that run took 111.7 CPU-minutes against 120. With the model and the logic benches added, CI
+took 91.2 and 124.8 CPU-minutes in two runs (section 4). What is left for the function deck would change the
 design rather than the simulation: RST and HLD leave the logic as the same waveform after the release, so one
 shifter could give way to a 3.3 V gate on HLD and INIT (6 MOS and one latch fewer), and the shifters' input
 inverters (12 MOS) could come from the logic as complementary outputs. For CI, the parasitic bench repeats the
@@ -163,14 +165,16 @@ frontend bench's ±50 fF points at 2 pF (6 of its 12 runs).
 4. CI run
 =========
 
-The CI run of commit 590101c (`.ci/run` in a clean clone, 8 cores) took 17.6 minutes of wall time and 111.7
-CPU-minutes (user and system time of `.ci/run` and all it started), within 30 minutes and 120 CPU-minutes. Runs
-of the same simulations on commits 5bbaaec and 2fc5074 took 117.0 and 111.2 CPU-minutes; the run of commit
-cfb0092, with the front-end points still read six cycles after the release and the offset run two edges longer,
-took 18.2 minutes and 123.1 CPU-minutes, and that of commit 7d98c01, with Gear and 100 cycles, 28.0 minutes and
-168.6. CPU time varies between runs as section 2 gives, so the margin of 8 CPU-minutes is small. The table gives,
-for each bench of the run of commit 590101c, the time of its runs added up, each run being one
-ngspice thread, taken from the run folders' file times (a run's deck written to its log closed).
+The CI run of commit c33fb41 (`.ci/run` in a clean clone, 8 cores), which holds the model bench, the logic and flow
+benches, the phases bench on the routed netlist and three planted faults, took 22.0 minutes of wall time and 124.8
+CPU-minutes (user and system time of `.ci/run` and all it started). The wall time is within 30 minutes, but the CPU
+time misses the budget of 120 CPU-minutes. The run of commit d4cb3ea, with the same benches and the node shunt of
+design failure 2.13 in the front-end points alone, took 17.1 minutes and 91.2 CPU-minutes, and the runs of
+590101c and 5bbaaec, before the model and the logic benches, took 111.7 and 117.0. CPU time varies between runs as
+section 2 gives, so the CPU budget is not shown met, and the item stays in signoff/pending. The table gives, for
+each bench of the run of commit c33fb41, the time of its runs added up, each run being one ngspice thread (or one
+Icarus or OpenSTA process), taken from the run folders' file times (a run's deck written to its log closed). The
+front-end points of the model bench are counted under model, with its six block decks a corner.
 
 .. list-table::
    :header-rows: 1
@@ -181,31 +185,42 @@ ngspice thread, taken from the run folders' file times (a run's deck written to 
      - Longest run (min)
    * - function
      - 3
-     - 50.0
-     - 16.9
+     - 46.7
+     - 16.1
    * - offset
      - 10
-     - 24.2
-     - 2.6
+     - 24.9
+     - 2.7
    * - frontend
      - 15
-     - 12.4
+     - 13.6
+     - 1.0
+   * - parasitic
+     - 12
+     - 8.9
      - 0.9
    * - dac
      - 3
-     - 11.4
-     - 3.8
-   * - parasitic
-     - 12
-     - 9.9
-     - 0.9
+     - 8.7
+     - 3.0
+   * - model
+     - 3
+     - 7.0
+     - 2.4
    * - phases
      - 3
-     - 3.6
-     - 1.2
+     - 5.3
+     - 1.8
    * - ca_loop, cds_loop, int_loop, ota, bias, dac_sweep
      - 31
-     - 1.1
+     - 1.2
      - 0.1
+   * - logic, flow
+     - 2
+     - under 0.1
+     - under 0.1
 
-On a machine of 2 cores the same work would take about an hour of wall time, inside CI's limit of 120 minutes.
+The function deck at tt took 917 s for its 93 µs in this run, 10.2 s a cycle with the supply ramp and the reset
+left out (522 time points a cycle at 19.5 ms a point). The flow itself (`make logic`, about 80 s on 2 cores) and
+the faults (213 s of wall time) come on top of the benches. On a machine of 2 cores the same work would take about
+an hour of wall time, inside CI's limit of 120 minutes.

@@ -392,12 +392,14 @@ def markdown_table(header, rows):
 class Datasheet:
     """One build of the datasheet; every input that is missing or unreadable is named in problems."""
 
-    def __init__(self, config, run, run_name, mc, mc_name, replay, pm, layout, plots, pending_list):
+    def __init__(self, config, run, run_name, mc, mc_name, replay, pm, layout, plots, pending_list,
+                 replay_name="make model at tt"):
         self.problems = []
         self.pending_list = Path(pending_list)
         self.config = read_config(config)
         self.run = Path(run)
         self.run_name = run_name
+        self.replay_name = replay_name
         self.mc = Path(mc)
         self.mc_name = mc_name
         self.replay = Path(replay)
@@ -562,7 +564,7 @@ class Datasheet:
         source = bench_source(self.config, "frontend", self.extracted)
         self.save(figure, "frontend_transfer.png")
         return self.figure("frontend_transfer.png", f"Transfer of the front end at x, the sampled CDS output, "
-                           f"at the three corners ({source}, frontend bench).")
+                           f"at the three corners ({source}, frontend bench, {self.run_name}).")
 
     def plot_function(self):
         folder = self.run / "spec" / "function" / "tt"
@@ -582,7 +584,7 @@ class Datasheet:
         source = bench_source(self.config, "function", self.extracted)
         self.save(figure, "function_level.png")
         return self.figure("function_level.png", f"Analog level of the whole converter at tt with the bench "
-                           f"sensor, read as capacitance ({source}, function bench).")
+                           f"sensor, read as capacitance ({source}, function bench, {self.run_name}).")
 
     def plot_phase_margin(self):
         values = read_values(self.pm / "spec" / "values.csv")
@@ -671,8 +673,8 @@ class Datasheet:
         self.save(figure, "replay_spectrum.png")
         return self.figure("replay.png", "The behavioural model replaying a 200 Hz sine of ±25 fF at tt: the "
                            "level over the last two periods of the sine, and the ones density of the bitstream over "
-                           "64 cycles (model).") + \
-            self.figure("replay_spectrum.png", "Spectrum of the replayed level (model).")
+                           f"64 cycles (model, {self.replay_name}).") + \
+            self.figure("replay_spectrum.png", f"Spectrum of the replayed level (model, {self.replay_name}).")
 
     def save(self, figure, name):
         """Keep a plot in memory, since nothing is written when an input is missing."""
@@ -773,6 +775,7 @@ def main(argv):
     parser.add_argument("--mc", required=True, help="values.csv of make mc")
     parser.add_argument("--mc-name", required=True)
     parser.add_argument("--replay", required=True, help="replay CSV of the model")
+    parser.add_argument("--replay-name", default="make model at tt")
     parser.add_argument("--pm", required=True, help="folder of the ca_loop parasitic sweep")
     parser.add_argument("--layout", default="doc/charge_amp_layout.png")
     parser.add_argument("--pending", default="signoff/pending")
@@ -785,7 +788,7 @@ def main(argv):
     try:
         sheet = Datasheet(options.config, options.run, options.run_name, options.mc, options.mc_name,
                           options.replay, options.pm, options.layout, Path(options.doc).parent,
-                          options.pending)
+                          options.pending, options.replay_name)
         blocks = sheet.blocks()
         results = sheet.results_markdown()
         doc = replace_blocks(Path(options.doc).read_text(), blocks, *RST_MARKERS)

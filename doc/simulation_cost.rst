@@ -7,7 +7,10 @@ letra-sense simulation cost
 
 The converter holds 282 PSP MOS instances in the netlist that the function bench simulates, with the logic
 running as its SystemVerilog through d_cosim. An array drawn with m counts once, since ngspice evaluates it once.
-The kit-cell netlist of the logic (94 MOS) is simulated only in the phases bench.
+The SPICE view of the logic's routed netlist (164 MOS: 2 flip-flops, 6 gates, a tie cell, 6 clock-tree
+buffers and 10 port buffers, against 94 MOS for the hand netlist of kit cells it replaced) is simulated only in the
+phases bench, whose three corners took 5.3 minutes of CPU in the CI run of commit c33fb41, against 3.6 minutes with
+the hand netlist in that of 590101c.
 
 The table lists the MOS of each block.
 

@@ -32,7 +32,7 @@ and stretch rows gate nothing.
 <!-- begin generated: results -->
 
 The table below gives the worst figure of each row over the corners, from `signoff run signoff/letra.toml` in the
-CI run of c33fb41 (verdict SIGNOFF PASS).
+CI run of ed008f9 (verdict SIGNOFF PASS).
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ circuits/phases.spice, and `make view` copies it there. `.ci/run` installs what 
 signoff's values.csv and report.json of a sign-off run, the values.csv of `make mc` and the model's replay. It
 also sweeps the charge-amplifier loop from 1 to 6 pF of parasitic capacitance for the phase-margin plot. Missing
 results are built first (`make signoff`, `make mc`, `make model`), which takes long from a clean clone (the
-whole CI run took 22.0 minutes on 8 cores for commit c33fb41). Results that exist can be named instead, for example:
+whole CI run took 22.0 and 27.7 minutes on 8 cores for commits c33fb41 and ed008f9). Results that exist can be named instead, for example:
 
 ```
 make datasheet RUN=build/signoff/letra RUN_NAME="CI run of 1a2b3c4" MC=build/mc/spec/values.csv \

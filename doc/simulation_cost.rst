@@ -176,7 +176,8 @@ design failure 2.13 in the front-end points alone, took 17.1 minutes and 91.2 CP
 590101c and 5bbaaec, before the model and the logic benches, took 111.7 and 117.0. CPU time varies between runs as
 section 2 gives, so the CPU budget is not shown met, and the item stays in signoff/pending. The last CI run, of
 commit ed008f9 with the same benches, took 27.7 minutes and 141.3 CPU-minutes, with the function deck at tt at
-12.0 s a cycle (22.9 ms a point), so the wall time, too, is close to its limit on a slow day of this machine. The table gives, for
+12.0 s a cycle (22.9 ms a point), so the wall time, too, is close to its limit on a slow day of this machine. The CI run of commit c366a19, whose only changes since ed008f9
+are documents, took 24.5 minutes and 131.2 CPU-minutes, with the function deck at tt at 10.8 s a cycle. The table gives, for
 each bench of the run of commit c33fb41, the time of its runs added up, each run being one ngspice thread (or one
 Icarus or OpenSTA process), taken from the run folders' file times (a run's deck written to its log closed). The
 front-end points of the model bench are counted under model, with its six block decks a corner.

@@ -202,7 +202,7 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 
 .. begin generated: characteristics
 
-The figures come from ``signoff run signoff/letra.toml`` in the CI run of ed008f9. Min and max are taken over every
+The figures come from ``signoff run signoff/letra.toml`` in the CI run of c366a19. Min and max are taken over every
 corner and condition of a row, and typ is the tt figure nearest the limit (the mean for a mismatch row).
 
 4.1 Specification rows
@@ -657,13 +657,13 @@ The curves below come from the data files that the benches write, in the runs th
    :width: 100%
 
    Transfer of the front end at x, the sampled CDS output, at the three corners (extracted core, frontend bench, CI
-   run of ed008f9).
+   run of c366a19).
 
 .. figure:: function_level.png
    :width: 100%
 
    Analog level of the whole converter at tt with the bench sensor, read as capacitance (extracted core, function
-   bench, CI run of ed008f9).
+   bench, CI run of c366a19).
 
 .. figure:: phase_margin.png
    :width: 100%
@@ -683,12 +683,12 @@ The curves below come from the data files that the benches write, in the runs th
    :width: 100%
 
    The behavioural model replaying a 200 Hz sine of ±25 fF at tt: the level over the last two periods of the sine,
-   and the ones density of the bitstream over 64 cycles (model, model bench at tt in the CI run of ed008f9).
+   and the ones density of the bitstream over 64 cycles (model, model bench at tt in the CI run of c366a19).
 
 .. figure:: replay_spectrum.png
    :width: 100%
 
-   Spectrum of the replayed level (model, model bench at tt in the CI run of ed008f9).
+   Spectrum of the replayed level (model, model bench at tt in the CI run of c366a19).
 
 
 .. end generated: curves
@@ -727,9 +727,9 @@ The items below are open in the sign-off configuration, and CI prints them with 
    * - Item
      - Reason
    * - function_cost
-     - the function deck costs 9.3 s of CPU a cycle at tt as the median of four pairs of hand runs (7.1 to 11.1 s), and 10.2 s and 12.0 s in the CI runs of c33fb41 and ed008f9, against 10 s; attempts recorded in doc/simulation_cost.rst
+     - the function deck costs 9.3 s of CPU a cycle at tt as the median of four pairs of hand runs (7.1 to 11.1 s), and 10.2, 12.0 and 10.8 s in the CI runs of c33fb41, ed008f9 and c366a19, against 10 s; attempts recorded in doc/simulation_cost.rst
    * - ci_cost
-     - CI of commit c33fb41 took 124.8 CPU-minutes and 22.0 minutes of wall time, and that of ed008f9, with the same benches, 141.3 and 27.7, against 120 and 30; the run of d4cb3ea took 91.2 and 17.1; CPU time on this machine varies by up to 40 %; attempts recorded in doc/simulation_cost.rst
+     - CI of commit c33fb41 took 124.8 CPU-minutes and 22.0 minutes of wall time, that of ed008f9, with the same benches, 141.3 and 27.7, and that of c366a19 131.2 and 24.5, against 120 and 30; the run of d4cb3ea took 91.2 and 17.1; CPU time on this machine varies by up to 40 %; attempts recorded in doc/simulation_cost.rst
    * - vcm_crossings
      - with an ideal bench IBIAS, VCM = IBIAS x rppd leaves 1.1 V +-10 % at res wcs and 125 C (1.233 V) and at res bcs and -40 C (0.981 V), crossings outside the sign-off corners (make crossings); the res corner alone spans +-10 %
    * - rppd_body_nets

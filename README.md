@@ -32,7 +32,7 @@ and stretch rows gate nothing.
 <!-- begin generated: results -->
 
 The table below gives the worst figure of each row over the corners, from `signoff run signoff/letra.toml` in the
-CI run of ed008f9 (verdict SIGNOFF PASS).
+CI run of c366a19 (verdict SIGNOFF PASS).
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|

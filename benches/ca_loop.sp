@@ -9,7 +9,6 @@ ca_loop charge amplifier loop stability
 
 .include ../circuits/ota_fc.spice
 .include ../circuits/cmfb_sc.spice
-.include ../circuits/cmfb_ct.spice
 .include ../circuits/charge_amp.spice
 .include ../circuits/cds.spice
 .include ../circuits/sensor_drive.spice
@@ -58,6 +57,11 @@ vsmpb  SMPB 0    {(1-smp)*vdd}
 vhld   HLD  0    {hld*vdd}
 vhldb  HLDB 0    {(1-hld)*vdd}
 
+* The charge amplifier's CMFB caps are on the loop through both phases, from
+* A4 to the next A3.
+vrfs   RFS  0    0
+vtrf   TRF  0    {vdd}
+
 * ==============================================================================
 * Bench sensor, parasitics and the front end
 * ==============================================================================
@@ -68,7 +72,7 @@ cparp  SP   0    {cpar}
 cparn  SN   0    {cpar}
 
 xdrive VDDA VSS VS SDRV SP SN CLP CLPB STM STMB                  sensor_drive
-xca    VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB                     charge_amp
+xca    VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB RFS TRF             charge_amp
 xcds   VDDA VSS CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB cds
 
 xcxp   XP   VSS  cap_cmim w=12.86u l=12.86u
@@ -84,6 +88,8 @@ lfbp   SP   CAN  1g
 lfbn   SN   CAP  1g
 lcdsp  xcds.gp XN 1g
 lcdsn  xcds.gn XP 1g
+bcm1   cm1  0    v=v(SP)/2 + v(SN)/2 - v(VCM) + v(xca.cmref)
+lcm1   cm1  xca.cmc 1g
 bcm2   cm2  0    v=v(XP)/2 + v(XN)/2 - v(VCM) + v(xcds.cmref)
 lcm2   cm2  xcds.cmc 1g
 
@@ -106,7 +112,7 @@ ckfn   xca.xota.fn 0 {kfold}
 
 * operating point hints
 .nodeset v(SP)=1.1 v(SN)=1.1 v(CAP)=1.1 v(CAN)=1.1 v(XP)=1.1 v(XN)=1.1
-.nodeset v(xcds.gp)=1.1 v(xcds.gn)=1.1 v(xcds.cmc)=0.88
+.nodeset v(xcds.gp)=1.1 v(xcds.gn)=1.1 v(xcds.cmc)=0.88 v(xca.cmc)=0.88
 .nodeset v(xca.xota.tail)=1.85 v(xcds.xota.tail)=1.85
 
 .save v(CAP) v(CAN) v(SP) v(SN)

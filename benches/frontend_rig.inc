@@ -3,20 +3,24 @@
 * ==============================================================================
 * The comparator loads x as in the converter, and y comes from the bench, so no
 * loop closes. The including deck gives the models, the blocks, the phase
-* logic, y, and the parameters vdd, vddd, cdiff and cpar.
+* logic, y, and the parameters vdd, vddd, cdiff, cpar and vstep.
 
 .param vs=1.5 csensor=1p
 .param tramp=2u trelease=3.25u period=1u
 
 * ------------------------------------------------------------------ supplies
 * VDDD first, then VDDA and VS, so the shifters never see a floating input
-vdda   vdda_src 0 pwl(0 0 0.5u 0 {tramp} {vdd})
+vdda   vdda_src vdda_step pwl(0 0 0.5u 0 {tramp} {vdd})
 rvdda  vdda_src VDDA 0.5
 cdeca  VDDA 0 1n
 vddd   vddd_src 0 pwl(0 0 0.5u {vddd})
 rvddd  vddd_src VDDD 0.5
 cdecd  VDDD 0 1n
 ibias  VDDA IBIAS pwl(0 0 0.5u 0 {tramp} 10u)
+
+* VDDA step of vstep in the last phase B, between the clamp opening at 7.0 us
+* and the x sample at 7.5 us
+vstep  vdda_step 0 pwl(0 0 7.2u 0 7.201u {vstep})
 rbias  VDDA IBIAS 10meg
 
 * ------------------------------------------------------------------ clock and reset
@@ -36,17 +40,18 @@ cparn  SN 0 {cpar}
 
 * ------------------------------------------------------------------ blocks
 xbias   VDDA 0 IBIAS VCM IBCA IBCDS IBCMP IBINT IBDAC                bias
-xdelay  VDDD 0 CLK D1 D2 D3                                          delay_line
-xlogic  VDDD 0 D1 D2 D3 RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL phase_logic
+xdelay  VDDD 0 CLK D1 D2 D3 D4                                       delay_line
+xlogic  VDDD 0 D1 D2 D3 D4 RST_N DECL BITS RSTL CLPL STML SMPL HLDL RFSL INITL phase_logic
 xlu_rst VDDD VDDA 0 RSTL  RST  RSTB                                  level_up
 xlu_clp VDDD VDDA 0 CLPL  CLP  CLPB                                  level_up
 xlu_stm VDDD VDDA 0 STML  STM  STMB                                  level_up
 xlu_smp VDDD VDDA 0 SMPL  SMP  SMPB                                  level_up
 xlu_hld VDDD VDDA 0 HLDL  HLD  HLDB                                  level_up
+xlu_rfs VDDD VDDA 0 RFSL  RFS  TRF                                   level_up
 xlu_ini VDDD VDDA 0 INITL INIT INITB                                 level_up
 xld     VDDA VDDD 0 DEC   DECL                                       level_down
 xdrive  VDDA 0 VS SDRV SP SN CLP CLPB STM STMB                       sensor_drive
-xca     VDDA 0 SP SN CAP CAN VCM IBCA RST RSTB                       charge_amp
+xca     VDDA 0 SP SN CAP CAN VCM IBCA RST RSTB RFS TRF               charge_amp
 xcds    VDDA 0 CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB    cds
 xcmp    VDDA 0 XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
 

@@ -11,7 +11,6 @@ letra-sense function: whole converter, 86 cycles at the bench sensor
 .include ../circuits/sensor_drive.spice
 .include ../circuits/ota_fc.spice
 .include ../circuits/cmfb_sc.spice
-.include ../circuits/cmfb_ct.spice
 .include ../circuits/charge_amp.spice
 .include ../circuits/cds.spice
 .include ../circuits/comparator.spice

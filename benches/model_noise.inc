@@ -30,6 +30,8 @@ vsmp   SMP  0    {vdd}
 vsmpb  SMPB 0    0
 vhld   HLD  0    0
 vhldb  HLDB 0    {vdd}
+vrfs   RFS  0    0
+vtrf   TRF  0    {vdd}
 
 * ------------------------------------------------------------------ sensor and front end
 cplus  SDRV SP   {csensor+cdiff/2}
@@ -39,7 +41,7 @@ cparn  SN   0    {cpar}
 xccmp  SP   CDRV cap_cmim w={ccm_w} l={ccm_l}
 xccmn  SN   CDRV cap_cmim w={ccm_w} l={ccm_l}
 
-xca    VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB                     charge_amp
+xca    VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB RFS TRF             charge_amp
 xcds   VDDA VSS CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB cds
 xcxp   XP   VSS  cap_cmim w=11.55u l=11.55u
 xcxn   XN   VSS  cap_cmim w=11.55u l=11.55u
@@ -49,11 +51,13 @@ lfbp   SP   CAN  1g
 lfbn   SN   CAP  1g
 lcdsp  xcds.gp XN 1g
 lcdsn  xcds.gn XP 1g
+bcm1   cm1  0    v=v(SP)/2 + v(SN)/2 - v(VCM) + v(xca.cmref)
+lcm1   cm1  xca.cmc 1g
 bcm2   cm2  0    v=v(XP)/2 + v(XN)/2 - v(VCM) + v(xcds.cmref)
 lcm2   cm2  xcds.cmc 1g
 
 .nodeset v(SP)=1.1 v(SN)=1.1 v(CAP)=1.1 v(CAN)=1.1 v(XP)=1.1 v(XN)=1.1
-.nodeset v(xcds.gp)=1.1 v(xcds.gn)=1.1 v(xcds.cmc)=0.88
+.nodeset v(xcds.gp)=1.1 v(xcds.gn)=1.1 v(xcds.cmc)=0.88 v(xca.cmc)=0.88
 .nodeset v(xca.xota.tail)=1.85 v(xcds.xota.tail)=1.85
 
 .control

@@ -10,7 +10,6 @@ letra-sense offset: comparator trip point against x at 0 fF
 .include ../circuits/sensor_drive.spice
 .include ../circuits/ota_fc.spice
 .include ../circuits/cmfb_sc.spice
-.include ../circuits/cmfb_ct.spice
 .include ../circuits/charge_amp.spice
 .include ../circuits/cds.spice
 .include ../circuits/comparator.spice
@@ -24,7 +23,7 @@ letra-sense offset: comparator trip point against x at 0 fF
 .lib cornerCAP.lib cap_typ
 
 .param vdd=3.3 vddd=1.2
-.param cdiff=0 cpar=2p yspan=30m
+.param cdiff=0 cpar=2p vstep=0 yspan=30m
 .param tramp0={trelease+2*period} tramp1={trelease+14*period}
 * The run stops once the decision on the last strobe of the ramp (at 0.3 of a
 * period after it) is read, before the next CLK rise.

@@ -2,16 +2,19 @@
 * charge_amp.spice  sensor charge amplifier with reset
 * ==============================================================================
 
-.subckt charge_amp VDDA VSS SP SN CAP CAN VCM IB RST RSTB
+.subckt charge_amp VDDA VSS SP SN CAP CAN VCM IB RST RSTB RFS TRF
 
 * ------------------------------------------------------------------------------
 * Amplifier and input common-mode feedback
 * ------------------------------------------------------------------------------
 
-* The CMFB holds the virtual grounds at VCM, so the sensor sees the full Vs
-* whatever the parasitics; the output common mode takes up the residual charge.
+* The CMFB senses the virtual grounds, so the sensor sees the full Vs whatever
+* the parasitics, and the output common mode takes up the residual charge. Its
+* caps are refreshed from A3 to A4 (RFS) and stay on the loop from A4 to the
+* next A3 (TRF), so no switch on CMC moves between the reset opening and the
+* x sample.
 xota   VDDA VSS SP SN CAP CAN CMC CMREF IB VBP ota_fc
-xcmfb  VDDA VSS SP SN VCM CMC VBP          cmfb_ct
+xcmfb  VSS SP SN CMC VCM CMREF RFS TRF     cmfb_sc
 
 * ------------------------------------------------------------------------------
 * Feedback caps, two 0.25 pF units per side for an ABBA row

@@ -5,9 +5,11 @@
 .subckt cmfb_sc VSS OUTP OUTN CMC VCM CMREF SMP HLD
 
 * ------------------------------------------------------------------------------
-* Sensing caps from the outputs to CMC
+* Sensing caps from the sensed nodes to CMC
 * ------------------------------------------------------------------------------
 
+* 0.2 pF each. With the switched caps on the loop, 0.6 pF against the 0.7 pF
+* of sink gates on CMC passes about 0.46 of the sensed common mode to CMC.
 xccp   CMC  OUTP cap_cmim w=11.5u l=11.5u
 xccn   CMC  OUTN cap_cmim w=11.5u l=11.5u
 
@@ -16,16 +18,21 @@ xccn   CMC  OUTN cap_cmim w=11.5u l=11.5u
 * bottom plates on the output side
 * ------------------------------------------------------------------------------
 
+* 0.1 pF each, half a sensing cap, so each refresh takes out a third of the
+* charge error on the sensing caps
 xcsp   SBP  SWP  cap_cmim w=8.1u l=8.1u
 xcsn   SBN  SWN  cap_cmim w=8.1u l=8.1u
 
 * refresh
+* Minimum switches, about 2 kOhm, settle 0.1 pF in well under the 2 ns of the
+* shortest refresh. Each releases about 1.5 fC, a few mV on a 0.2 pF sensing
+* cap, and only while the sensed stage is reset or clamped.
 xs1    SWP  SMP  VCM   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xs2    SBP  SMP  CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xs3    SWN  SMP  VCM   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xs4    SBN  SMP  CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* transfer onto the loop
+* transfer onto the loop, minimum for the same charge
 xs5    SWP  HLD  OUTP  VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xs6    SBP  HLD  CMC   VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xs7    SWN  HLD  OUTN  VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u

@@ -10,8 +10,8 @@ xbias   VDDA VSS IBIAS VCM IBCA IBCDS IBCMP IBINT IBDAC           bias
 * phase generator at VDDD
 * phase_logic is the synthesised logic, which every deck supplies. The delay
 * line's taps are its clocks.
-xdelay  VDDD VSS CLK D1 D2 D3                                     delay_line
-xlogic  VDDD VSS D1 D2 D3 RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL phase_logic
+xdelay  VDDD VSS CLK D1 D2 D3 D4                                  delay_line
+xlogic  VDDD VSS D1 D2 D3 D4 RST_N DECL BITS RSTL CLPL STML SMPL HLDL RFSL INITL phase_logic
 
 * one shifter for each distinct pair of edges
 xlu_rst VDDD VDDA VSS RSTL  RST  RSTB                             level_up
@@ -19,12 +19,13 @@ xlu_clp VDDD VDDA VSS CLPL  CLP  CLPB                             level_up
 xlu_stm VDDD VDDA VSS STML  STM  STMB                             level_up
 xlu_smp VDDD VDDA VSS SMPL  SMP  SMPB                             level_up
 xlu_hld VDDD VDDA VSS HLDL  HLD  HLDB                             level_up
+xlu_rfs VDDD VDDA VSS RFSL  RFS  TRF                              level_up
 xlu_ini VDDD VDDA VSS INITL INIT INITB                            level_up
 xld     VDDA VDDD VSS DEC   DECL                                  level_down
 
 * front end
 xdrive  VDDA VSS VS SDRV SP SN CLP CLPB STM STMB                  sensor_drive
-xca     VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB                     charge_amp
+xca     VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB RFS TRF             charge_amp
 xcds    VDDA VSS CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB cds
 
 * delta modulator

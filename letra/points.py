@@ -21,9 +21,13 @@ POINT = ROOT / "benches" / "frontend_point.inc"
 LOGIC = ROOT / "benches" / "phase_logic.inc"
 
 SENSOR_FF = (-50, -25, 0, 25, 50)
+SUPPLY_STEP_V = 10e-3
+
+# (parasitic capacitance, C+ - C-, VDDA step between the clamp opening and the x sample)
 SWEEPS = {
-    "frontend": [(2e-12, cdiff * 1e-15) for cdiff in SENSOR_FF],
-    "parasitic": [(cpar, cdiff * 1e-15) for cpar in (2e-12, 5e-12) for cdiff in (-50, 50)],
+    "frontend":    [(2e-12, cdiff * 1e-15, 0.0) for cdiff in SENSOR_FF],
+    "parasitic":   [(cpar, cdiff * 1e-15, 0.0) for cpar in (2e-12, 5e-12) for cdiff in (-50, 50)],
+    "supply_step": [(2e-12, 0.0, step) for step in (0.0, SUPPLY_STEP_V)],
 }
 POINT_MINUTES = 20
 
@@ -59,13 +63,14 @@ def logic_text(folder):
     return re.sub(r"\$ROOT/([^\"\s]+)", link, LOGIC.read_text())
 
 
-def write_deck(folder, bench, header, netlist, cpar, cdiff):
+def write_deck(folder, bench, header, netlist, cpar, cdiff, step):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "point.txt").unlink(missing_ok=True)
-    lines = [f"letra-sense {bench}: C+ - C- = {cdiff * 1e15:g} fF, {cpar * 1e12:g} pF per input",
+    lines = [f"letra-sense {bench}: C+ - C- = {cdiff * 1e15:g} fF, {cpar * 1e12:g} pF per input, "
+             f"VDDA step {step * 1e3:g} mV",
              f'.include "{header}"',
              f'.include "{netlist}"',
-             f".param cdiff={cdiff!r} cpar={cpar!r}",
+             f".param cdiff={cdiff!r} cpar={cpar!r} vstep={step!r}",
              f'.include "{RIG}"',
              logic_text(folder),
              f'.include "{POINT}"',
@@ -123,6 +128,8 @@ def common(rows, name):
 def summary_text(bench, rows):
     if bench == "frontend":
         points = [f"point {row['cdiff_f']!r} {row['x_v']!r}" for row in rows]
+    elif bench == "supply_step":
+        points = [f"point {row['step_v']!r} {row['x_v']!r}" for row in rows]
     else:
         points = [f"point {row['cpar_f']!r} {row['cdiff_f']!r} {row['x_v']!r} {row['cm_change_v']!r}" for row in rows]
     return "\n".join(points + [f"cf_f {common(rows, 'cf_f')!r}", f"vs_v {common(rows, 'source_v')!r}"]) + "\n"
@@ -140,11 +147,11 @@ def main(argv):
         return 1
 
     rows, failed = [], []
-    for index, (cpar, cdiff) in enumerate(SWEEPS[bench]):
+    for index, (cpar, cdiff, step) in enumerate(SWEEPS[bench]):
         point = folder / f"{bench}_{index}"
         try:
-            values = run_point(point, write_deck(point, bench, header, netlist, cpar, cdiff))
-            rows.append(values | {"cpar_f": cpar, "cdiff_f": cdiff})
+            values = run_point(point, write_deck(point, bench, header, netlist, cpar, cdiff, step))
+            rows.append(values | {"cpar_f": cpar, "cdiff_f": cdiff, "step_v": step})
         except MeasureError as error:
             failed.append(str(error))
     if failed:

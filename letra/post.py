@@ -113,6 +113,21 @@ def parasitic(folder):
             "sensitivity_change_pct": abs(change), "input_cm_change_mv": abs(input_cm) * 1e3}
 
 
+def supply_step(folder):
+    """Move of x that a VDDA step between the clamp opening and the x sample leaves, input-referred."""
+    values, points = read_values(folder / "supply_step.txt")
+    if len(points) != 2 or any(len(point) != 2 for point in points):
+        raise MeasureError("two points of (VDDA step, x) expected")
+    flat = [point[1] for point in points if point[0] == 0]
+    stepped = [point for point in points if point[0] != 0]
+    if len(flat) != 1 or len(stepped) != 1:
+        raise MeasureError("one point without and one with a VDDA step expected")
+    (step, x_step), = stepped
+    shift_mv = (x_step - flat[0]) * 1e3
+    return {"step_mv": step * 1e3, "x_shift_uv": shift_mv * 1e3,
+            "x_shift_ff": abs(shift_mv) / ideal_mv_per_ff(values)}
+
+
 def offset(folder):
     values, _ = read_values(folder / "offset.txt")
     release, period, stop = need(values, "release_s", "period_s", "stop_s")
@@ -129,7 +144,8 @@ def offset(folder):
     return {"trip_mv": trip * 1e3, "offset_ff": trip * 1e3 / ideal_mv_per_ff(values)}
 
 
-BENCHES = {"function": function, "frontend": frontend, "parasitic": parasitic, "offset": offset}
+BENCHES = {"function": function, "frontend": frontend, "parasitic": parasitic, "supply_step": supply_step,
+           "offset": offset}
 
 
 def report(bench, folder):

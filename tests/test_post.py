@@ -119,6 +119,37 @@ def test_parasitic_refuses_missing_or_garbled_point(tmp_path, rows):
         post.parasitic(tmp_path)
 
 
+SUPPLY_ROWS = ["point 0 -1.25e-4", "point 0.01 -1.10e-4", "cf_f 0.5e-12", "vs_v 1.5"]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (1, 0, 3, 2)])
+def test_supply_step_shift_in_both_orders(tmp_path, order):
+    (tmp_path / "supply_step.txt").write_text("\n".join(SUPPLY_ROWS[index] for index in order) + "\n")
+    figures = post.supply_step(tmp_path)
+    # 15 uV of x at 3 mV/fF is 0.005 fF
+    assert figures["x_shift_uv"] == pytest.approx(15.0)
+    assert figures["x_shift_ff"] == pytest.approx(0.005)
+    assert figures["step_mv"] == pytest.approx(10.0)
+
+
+def test_supply_step_fall_reads_as_magnitude(tmp_path):
+    rows = ["point 0 2.0e-4", "point 0.01 1.4e-4", "cf_f 0.25e-12", "vs_v 1.5"]
+    (tmp_path / "supply_step.txt").write_text("\n".join(rows) + "\n")
+    figures = post.supply_step(tmp_path)
+    assert figures["x_shift_uv"] == pytest.approx(-60.0)
+    # 6 mV/fF with Cf at 0.25 pF
+    assert figures["x_shift_ff"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("rows", [SUPPLY_ROWS[1:], ["point 0.01 1e-4"] + SUPPLY_ROWS[1:],
+                                  ["point 0 1e-4", "point 0 2e-4"] + SUPPLY_ROWS[2:],
+                                  ["point 0 1e-4", "point 0.01"] + SUPPLY_ROWS[2:], SUPPLY_ROWS[:2] + ["vs_v 1.5"]])
+def test_supply_step_refuses_missing_or_garbled_point(tmp_path, rows):
+    (tmp_path / "supply_step.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        post.supply_step(tmp_path)
+
+
 def write_offset(folder, trip_mv, falling=True):
     stop = RELEASE + 33 * PERIOD
     (folder / "offset.txt").write_text(f"cf_f 0.5e-12\nvs_v 1.5\nrelease_s {RELEASE}\nperiod_s {PERIOD}\nstop_s {stop}\n")
@@ -161,7 +192,7 @@ def test_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
 FAKE_NGSPICE = r'''#!/usr/bin/env python3
 import re, sys
 deck = open(sys.argv[-1]).read()
-cdiff, cpar = (float(value) for value in re.search(r"\.param cdiff=(\S+) cpar=(\S+)", deck).groups())
+cdiff, cpar, step = (float(value) for value in re.search(r"\.param cdiff=(\S+) cpar=(\S+) vstep=(\S+)", deck).groups())
 if cdiff == 0 and "STOP" in open("../mode").read():
     print("doAnalyses: TRAN:  Timestep too small; time = 3.5e-06")
     sys.exit(1)
@@ -169,7 +200,7 @@ gain = 3e12 * (1 - 0.01 * (cpar > 3e-12))
 if "GARBLE" in open("../mode").read():
     gain = float("nan")
 with open("point.txt", "w") as out:
-    out.write(f"x_v = {gain * cdiff:.10e}\ncm_change_v = {cdiff * 1e10:.10e}\n")
+    out.write(f"x_v = {gain * cdiff + 3e-3 * step:.10e}\ncm_change_v = {cdiff * 1e10:.10e}\n")
     out.write("cf_f = 5.0000000000e-13\nsource_v = 1.5000000000e+00\n")
 '''
 
@@ -220,6 +251,16 @@ def test_points_parasitic_figures(point_rig, capsys):
     assert figures["sensitivity_change_pct"] == pytest.approx(1.0)
     # 50 fF at 1e10 V/F is 0.5 mV of input common-mode change
     assert figures["input_cm_change_mv"] == pytest.approx(0.5)
+
+
+def test_points_supply_step_figures(point_rig, capsys):
+    points, run = point_rig
+    assert points.main(["points", "supply_step"]) == 0
+    figures = printed(capsys.readouterr().out)
+    # 3e-3 of a 10 mV step is 30 uV of x, 0.01 fF
+    assert figures["x_shift_uv"] == pytest.approx(30.0)
+    assert figures["x_shift_ff"] == pytest.approx(0.01)
+    assert "vstep=0.01" in (run / "supply_step_1" / "point.sp").read_text()
 
 
 def test_points_fail_on_a_stopped_point(point_rig, capsys):

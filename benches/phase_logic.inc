@@ -6,18 +6,19 @@
 * the logic's SystemVerilog in Icarus instead. The delay line and the shifters
 * stay transistors. `make rtl` builds the compiled design.
 
-.subckt phase_logic VDDD VSS D1 D2 D3 RST_N DECL BITS RSTL CLPL STML SMPL HLDL INITL
+.subckt phase_logic VDDD VSS D1 D2 D3 D4 RST_N DECL BITS RSTL CLPL STML SMPL HLDL RFSL INITL
 
 * input loads of the routed netlist that the RTL replaces, pins and wires
-cd1    D1    VSS  8.0f
-cd2    D2    VSS  8.6f
-cd3    D3    VSS  13.9f
-crstn  RST_N VSS  5.2f
-cdecl  DECL  VSS  11.0f
+cd1    D1    VSS  9.8f
+cd2    D2    VSS  8.1f
+cd3    D3    VSS  12.5f
+cd4    D4    VSS  5.3f
+crstn  RST_N VSS  4.9f
+cdecl  DECL  VSS  13.6f
 
 * Digital nets carry a dig_ prefix, since ngspice folds node names to lower
 * case and the analog names would otherwise collide.
-ain    [D1 D2 D3 RST_N DECL] [dig_d1 dig_d2 dig_d3 dig_rst_pin dig_dec] logic_in
+ain    [D1 D2 D3 D4 RST_N DECL] [dig_d1 dig_d2 dig_d3 dig_d4 dig_rst_pin dig_dec] logic_in
 
 * Icarus sets every input to 0 before its processes start, so an RST_N that is
 * low from time zero gives no falling edge, and the flip-flops would stay
@@ -26,10 +27,10 @@ ain    [D1 D2 D3 RST_N DECL] [dig_d1 dig_d2 dig_d3 dig_rst_pin dig_dec] logic_in
 vpor   por   VSS  pwl(0 {vddd} 1n {vddd} 1.001n 0)
 apor   [por] [dig_por] logic_in
 aor    [dig_rst_pin dig_por] dig_rst_n logic_or
-acore  [dig_d1 dig_d2 dig_d3 dig_rst_n dig_dec]
-+      [dig_rst dig_clp dig_stm dig_smp dig_hld dig_init dig_bits] logic_rtl
-aout   [dig_rst dig_clp dig_stm dig_smp dig_hld dig_init dig_bits]
-+      [RSTL CLPL STML SMPL HLDL INITL BITS] logic_out
+acore  [dig_d1 dig_d2 dig_d3 dig_d4 dig_rst_n dig_dec]
++      [dig_rst dig_clp dig_stm dig_smp dig_hld dig_rfs dig_init dig_bits] logic_rtl
+aout   [dig_rst dig_clp dig_stm dig_smp dig_hld dig_rfs dig_init dig_bits]
++      [RSTL CLPL STML SMPL HLDL RFSL INITL BITS] logic_out
 
 * Bridge delays default to 1 ns, half a phase gap, so they are set to what the
 * kit gates would give. The outputs swing to the corner's VDDD, not to the

@@ -48,13 +48,14 @@ rdec   dec_src  dec  1k
 
 * phases is the SPICE view of the netlist that the stock flow routed.
 
-xdelay  vddd       0 clk d1 d2 d3                                     delay_line
-xphases vddd_logic 0 d1 d2 d3 rst_n decl bits rstl clpl stml smpl hldl initl phases
+xdelay  vddd       0 clk d1 d2 d3 d4                                                 delay_line
+xphases vddd_logic 0 d1 d2 d3 d4 rst_n decl bits rstl clpl stml smpl hldl rfsl initl phases
 xlu_rst vddd vdda 0 rstl  rst  rstb  level_up
 xlu_clp vddd vdda 0 clpl  clp  clpb  level_up
 xlu_stm vddd vdda 0 stml  stm  stmb  level_up
 xlu_smp vddd vdda 0 smpl  smp  smpb  level_up
 xlu_hld vddd vdda 0 hldl  hld  hldb  level_up
+xlu_rfs vddd vdda 0 rfsl  rfs  trf   level_up
 xlu_ini vddd vdda 0 initl init initb level_up
 xld     vdda vddd 0 dec   decl       level_down
 
@@ -75,12 +76,14 @@ xl9  hld   0 cap_cmim w=14.14u l=14.14u
 xl10 hldb  0 cap_cmim w=14.14u l=14.14u
 xl11 init  0 cap_cmim w=14.14u l=14.14u
 xl12 initb 0 cap_cmim w=14.14u l=14.14u
+xl13 rfs   0 cap_cmim w=14.14u l=14.14u
+xl14 trf   0 cap_cmim w=14.14u l=14.14u
 
 * BITS into one kit gate
 xlbits bits_load bits vddd 0 sg13g2_inv_1
 
 .save v(vdda) v(vddd) v(bits) v(rst) v(rstb) v(clp) v(clpb) v(stm) v(stmb)
-+     v(smp) v(smpb) v(hld) v(hldb) v(init) v(dec) v(decl) i(vlogic)
++     v(smp) v(smpb) v(hld) v(hldb) v(rfs) v(trf) v(init) v(dec) v(decl) i(vlogic)
 .tran 20n 15.5u
 
 * ------------------------------------------------------------------------------
@@ -93,11 +96,18 @@ let vh = v(vdda)[length(v(vdda)) - 1] / 2
 let vl = v(vddd)[length(v(vddd)) - 1] / 2
 
 * ordered gaps over four cycles after reset
+* Every substituted value is put in parentheses, since compose reads a negative
+* value after another one as a subtraction, which would hide an overlap.
 let sep_min = 1
 let gap_a12 = 1
 let gap_a23 = 1
+let gap_a34 = 1
 let gap_b12 = 1
 let gap_b23 = 1
+let refresh_min = 1
+let transfer_min = 1
+let pair_min = 1
+let rfs_b_max_v = 0
 let k = 0
 while k < 4
   let ta = 11.2e-6 + k * 1e-6
@@ -113,6 +123,10 @@ while k < 4
   meas tran clpb_f when v(clpb)=$&vh fall=1 td=$&ta
   meas tran hld_r  when v(hld)=$&vh  rise=1 td=$&ta
   meas tran hldb_f when v(hldb)=$&vh fall=1 td=$&ta
+  meas tran rfs_r  when v(rfs)=$&vh  rise=1 td=$&ta
+  meas tran trf_f  when v(trf)=$&vh  fall=1 td=$&ta
+  meas tran rfs_f  when v(rfs)=$&vh  fall=1 td=$&ta
+  meas tran trf_r  when v(trf)=$&vh  rise=1 td=$&ta
 
   meas tran rst_f  when v(rst)=$&vh  fall=1 td=$&tb
   meas tran rstb_r when v(rstb)=$&vh rise=1 td=$&tb
@@ -125,8 +139,14 @@ while k < 4
   meas tran smp_r  when v(smp)=$&vh  rise=1 td=$&tb
   meas tran smpb_f when v(smpb)=$&vh fall=1 td=$&tb
 
+  * the refresh stays open through phase B
+  let tc = tb + 0.49e-6
+  meas tran rfs_b  max v(rfs) from=$&tb to=$&tc
+  compose set values ($&rfs_b_max_v) ($&rfs_b)
+  let rfs_b_max_v = vecmax(set)
+
   * times relative to the cycle, to keep the precision of the substitutions below
-  foreach name smp_f smpb_r stm_f stmb_r rst_r rstb_f clp_r clpb_f hld_r hldb_f
+  foreach name smp_f smpb_r stm_f stmb_r rst_r rstb_f clp_r clpb_f hld_r hldb_f rfs_r trf_f rfs_f trf_r
     let $name = $name - ta
   end
   foreach name rst_f rstb_r hld_f hldb_r clp_f clpb_r stm_r stmb_f smp_r smpb_f
@@ -134,54 +154,81 @@ while k < 4
   end
 
   * an event ends at its last crossing and begins at its first
-  compose set values $&smp_f $&smpb_r
+  compose set values ($&smp_f) ($&smpb_r)
   let a1_end = vecmax(set)
-  compose set values $&stm_f $&stmb_r
+  compose set values ($&stm_f) ($&stmb_r)
   let a2_begin = vecmin(set)
   let a2_end = vecmax(set)
-  compose set values $&rst_r $&rstb_f $&clp_r $&clpb_f $&hld_r $&hldb_f
+  compose set values ($&rst_r) ($&rstb_f) ($&clp_r) ($&clpb_f) ($&hld_r) ($&hldb_f) ($&rfs_r) ($&trf_f)
   let a3_begin = vecmin(set)
-  compose set values $&rst_f $&rstb_r $&hld_f $&hldb_r
+  let a3_end = vecmax(set)
+  compose set values ($&rfs_f) ($&trf_r)
+  let a4_begin = vecmin(set)
+  compose set values ($&rst_f) ($&rstb_r) ($&hld_f) ($&hldb_r)
   let b1_end = vecmax(set)
-  compose set values $&clp_f $&clpb_r
+  compose set values ($&clp_f) ($&clpb_r)
   let b2_begin = vecmin(set)
   let b2_end = vecmax(set)
-  compose set values $&stm_r $&stmb_f $&smp_r $&smpb_f
+  compose set values ($&stm_r) ($&stmb_f) ($&smp_r) ($&smpb_f)
   let b3_begin = vecmin(set)
-  compose set values $&hld_r $&hldb_f
+  compose set values ($&hld_r) ($&hldb_f)
   let hld_begin = vecmin(set)
-  compose set values $&smp_r $&smpb_f
+  compose set values ($&smp_r) ($&smpb_f)
   let smp_begin = vecmin(set)
 
   * worst so far
   let gap = a2_begin - a1_end
-  compose set values $&gap_a12 $&gap
+  compose set values ($&gap_a12) ($&gap)
   let gap_a12 = vecmin(set)
   let gap = a3_begin - a2_end
-  compose set values $&gap_a23 $&gap
+  compose set values ($&gap_a23) ($&gap)
   let gap_a23 = vecmin(set)
+  let gap = a4_begin - a3_end
+  compose set values ($&gap_a34) ($&gap)
+  let gap_a34 = vecmin(set)
   let gap = b2_begin - b1_end
-  compose set values $&gap_b12 $&gap
+  compose set values ($&gap_b12) ($&gap)
   let gap_b12 = vecmin(set)
   let gap = b3_begin - b2_end
-  compose set values $&gap_b23 $&gap
+  compose set values ($&gap_b23) ($&gap)
   let gap_b23 = vecmin(set)
   let gap = hld_begin - a1_end
   let gap_b = smp_begin - b1_end
-  compose set values $&sep_min $&gap $&gap_b
+  compose set values ($&sep_min) ($&gap) ($&gap_b)
   let sep_min = vecmin(set)
+
+  * refresh pulse and open transfer of the charge amplifier's CMFB, A3 to A4
+  let width = rfs_f - rfs_r
+  compose set values ($&refresh_min) ($&width)
+  let refresh_min = vecmin(set)
+  let width = trf_r - trf_f
+  compose set values ($&transfer_min) ($&width)
+  let transfer_min = vecmin(set)
+
+  * break-before-make inside the refresh and transfer pair
+  let pair_a3 = rfs_r - trf_f
+  let pair_a4 = trf_r - rfs_f
+  compose set values ($&pair_min) ($&pair_a3) ($&pair_a4)
+  let pair_min = vecmin(set)
   let k = k + 1
 end
-compose set values $&gap_a12 $&gap_a23 $&gap_b12 $&gap_b23
+compose set values ($&gap_a12) ($&gap_a23) ($&gap_a34) ($&gap_b12) ($&gap_b23)
 let gap_min = vecmin(set)
+compose set values ($&sep_min) ($&refresh_min) ($&transfer_min)
+let sep_min = vecmin(set)
 
 let gap_min_ns     = gap_min * 1e9
 let gap_a12_ns     = gap_a12 * 1e9
 let gap_a23_ns     = gap_a23 * 1e9
+let gap_a34_ns     = gap_a34 * 1e9
 let gap_b12_ns     = gap_b12 * 1e9
 let gap_b23_ns     = gap_b23 * 1e9
 let smp_hld_gap_ns = sep_min * 1e9
-print gap_min_ns smp_hld_gap_ns gap_a12_ns gap_a23_ns gap_b12_ns gap_b23_ns
+let refresh_ns     = refresh_min * 1e9
+let transfer_ns    = transfer_min * 1e9
+let rfs_trf_sep_ns = pair_min * 1e9
+print gap_min_ns smp_hld_gap_ns gap_a12_ns gap_a23_ns gap_a34_ns gap_b12_ns gap_b23_ns
+print refresh_ns transfer_ns rfs_trf_sep_ns rfs_b_max_v
 
 * BITS one cycle after each decision, and held at 0 in reset
 meas tran bits0 find v(bits) at=10.45u
@@ -190,7 +237,7 @@ meas tran bits2 find v(bits) at=12.45u
 meas tran bits3 find v(bits) at=13.45u
 meas tran bits4 find v(bits) at=14.45u
 meas tran bits5 find v(bits) at=15.45u
-compose bits_seen values $&bits0 $&bits1 $&bits2 $&bits3 $&bits4 $&bits5
+compose bits_seen values ($&bits0) ($&bits1) ($&bits2) ($&bits3) ($&bits4) ($&bits5)
 let bits_seen = bits_seen gt vl
 compose bits_want values 0 1 0 1 1 0
 let bits_ok = vecmin(bits_seen eq bits_want)
@@ -203,7 +250,7 @@ meas tran dec_f  when v(dec)=$&vh  fall=1 td=11.7u
 meas tran decl_f when v(decl)=$&vl fall=1 td=11.7u
 let decl_delay_ns = (decl_r - dec_r) * 1e9
 let decl_fall_ns = (decl_f - dec_f) * 1e9
-compose set values $&decl_delay_ns $&decl_fall_ns
+compose set values ($&decl_delay_ns) ($&decl_fall_ns)
 let decl_delay_ns = vecmax(set)
 print decl_delay_ns
 

@@ -19,6 +19,9 @@ xlu_clp VDDD VDDA VSS CLPL  CLP  CLPB                             level_up
 xlu_stm VDDD VDDA VSS STML  STM  STMB                             level_up
 xlu_smp VDDD VDDA VSS SMPL  SMP  SMPB                             level_up
 xlu_hld VDDD VDDA VSS HLDL  HLD  HLDB                             level_up
+* The charge amplifier's CMFB refresh (RFS) and transfer (TRF) share one shifter.
+* At A4 the transfer closes about 0.1 ns before the refresh opens, while the
+* reset still holds the inputs, so the overlap only moves the phase-A point.
 xlu_rfs VDDD VDDA VSS RFSL  RFS  TRF                              level_up
 xlu_ini VDDD VDDA VSS INITL INIT INITB                            level_up
 xld     VDDA VDDD VSS DEC   DECL                                  level_down

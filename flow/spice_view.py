@@ -14,9 +14,9 @@ TOP = "phase_logic"
 MOS = re.compile(r"^X\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", re.I | re.M)
 
 # Design port names against the names of the phases subcircuit, in its order.
-PORTS = [("VDD", "VDDD"), ("VSS", "VSS"), ("D1", "D1"), ("D2", "D2"), ("D3", "D3"), ("RST_N", "RST_N"),
-         ("DEC", "DECL"), ("BITS", "BITS"), ("RST", "RSTL"), ("CLP", "CLPL"), ("STM", "STML"),
-         ("SMP", "SMPL"), ("HLD", "HLDL"), ("INIT", "INITL")]
+PORTS = [("VDD", "VDDD"), ("VSS", "VSS"), ("D1", "D1"), ("D2", "D2"), ("D3", "D3"), ("D4", "D4"),
+         ("RST_N", "RST_N"), ("DEC", "DECL"), ("BITS", "BITS"), ("RST", "RSTL"), ("CLP", "CLPL"),
+         ("STM", "STML"), ("SMP", "SMPL"), ("HLD", "HLDL"), ("RFS", "RFSL"), ("INIT", "INITL")]
 
 
 def kit_cells(library):

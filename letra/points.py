@@ -63,7 +63,7 @@ def logic_text(folder):
     return re.sub(r"\$ROOT/([^\"\s]+)", link, LOGIC.read_text())
 
 
-def write_deck(folder, bench, header, netlist, cpar, cdiff, step):
+def write_deck(folder, bench, header, netlist, cpar, cdiff, step=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "point.txt").unlink(missing_ok=True)
     lines = [f"letra-sense {bench}: C+ - C- = {cdiff * 1e15:g} fF, {cpar * 1e12:g} pF per input, "

@@ -9,6 +9,7 @@ module phase_logic (
     input  wire  D1,
     input  wire  D2,
     input  wire  D3,
+    input  wire  D4,
     input  wire  RST_N,
     input  wire  DEC,
     output wire  RST,
@@ -16,6 +17,7 @@ module phase_logic (
     output wire  STM,
     output wire  SMP,
     output wire  HLD,
+    output wire  RFS,
     output wire  INIT,
     output logic BITS
 );
@@ -36,9 +38,10 @@ module phase_logic (
     // a time, a few nanoseconds apart, so no output can glitch.
     assign HLD = D1 & D3;                   // A3 to B1
     assign RST = HLD | ~released;           // A3 to B1
-    assign CLP = (D2 & D3) | ~released;    // A3 to B2
-    assign STM = ~(D2 | D3 | ~released);   // B3 to A2
+    assign CLP = (D2 & D3) | ~released;     // A3 to B2
+    assign STM = ~(D2 | D3 | ~released);    // B3 to A2
     assign SMP = ~(D1 | D3);                // B3 to A1
+    assign RFS = D3 & ~D4;                  // A3 to A4
 
     // bitstream register
     // DEC settles after B1 and holds through phase A, so D1 rising samples it

@@ -2,11 +2,16 @@
 # test_logic.py  figures of the logic benches and the flow
 # ==============================================================================
 
+import importlib.util
+import re
+
 import pytest
 
 from letra import flow, logic
 from letra.flow import FlowError
 from letra.logic import LogicError
+
+ROOT = logic.ROOT
 
 ROUTE_LOG = """\
 [INFO DRT-0195] Start 0th optimization iteration.
@@ -101,3 +106,23 @@ def test_bench_count_missing_twice_or_garbled_fails():
 def test_missing_source_fails(tmp_path):
     with pytest.raises(LogicError):
         logic.run_bench("failures", ["rtl/no_such_file.sv"], tmp_path)
+
+
+# ------------------------------------------------------------------ ports
+def subckt_ports(path, name):
+    header = re.search(rf"^\.subckt\s+{name}\s+(.*)$", path.read_text(), re.M | re.I)
+    assert header, f"no subcircuit {name} in {path}"
+    return header.group(1).split()
+
+
+def test_views_share_the_port_order():
+    spec = importlib.util.spec_from_file_location("spice_view", ROOT / "flow" / "spice_view.py")
+    spice_view = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(spice_view)
+    order = [view_name for _, view_name in spice_view.PORTS]
+    assert subckt_ports(ROOT / "benches" / "phase_logic.inc", "phase_logic") == order
+    assert subckt_ports(ROOT / "circuits" / "phases.spice", "phases") == order
+
+    header = re.search(r"module\s+phase_logic\s*\((.*?)\);", (ROOT / "rtl" / "phase_logic.sv").read_text(), re.S)
+    rtl_ports = re.findall(r"\b(?:input|output)\s+(?:wire|logic)\s+(\w+)", header.group(1))
+    assert sorted(rtl_ports + ["VDD", "VSS"]) == sorted(name for name, _ in spice_view.PORTS)

@@ -13,6 +13,7 @@ module tb_phase_logic;
     localparam real CLK_TO_D1 = 0.6;
     localparam real D1_TO_D2  = 3.1;
     localparam real D2_TO_D3  = 4.4;
+    localparam real D3_TO_D4  = 5.3;
     localparam real MIN_GAP   = 2.0;
     localparam real DECIDE    = 40.0;
     localparam real STEP_FF   = 8.3;
@@ -42,16 +43,17 @@ module tb_phase_logic;
     always @(posedge clk) if (cycle == STEP_AT) cdiff_ff <= -30.0;
 
     // taps of the delay line
-    wire D1, D2, D3;
-    assign #(CLK_TO_D1)                       D1 = clk;
-    assign #(CLK_TO_D1 + D1_TO_D2)            D2 = clk;
-    assign #(CLK_TO_D1 + D1_TO_D2 + D2_TO_D3) D3 = clk;
+    wire D1, D2, D3, D4;
+    assign #(CLK_TO_D1)                                  D1 = clk;
+    assign #(CLK_TO_D1 + D1_TO_D2)                       D2 = clk;
+    assign #(CLK_TO_D1 + D1_TO_D2 + D2_TO_D3)            D3 = clk;
+    assign #(CLK_TO_D1 + D1_TO_D2 + D2_TO_D3 + D3_TO_D4) D4 = clk;
 
     // ------------------------------------------------------------------ design
     logic dec;
     real  level_ff, x_ff;
     wire  DEC;
-    wire  RST, CLP, STM, SMP, HLD, INIT, BITS;
+    wire  RST, CLP, STM, SMP, HLD, RFS, INIT, BITS;
 
     letra_model model (.clk(clk), .rst_n(rst_n), .cdiff_ff(cdiff_ff), .cpar_pf(cpar_pf),
                        .dec(dec), .level_ff(level_ff), .x_ff(x_ff));
@@ -61,8 +63,9 @@ module tb_phase_logic;
     // level shifter.
     assign #(PERIOD / 2 + DECIDE) DEC = dec;
 
-    phase_logic dut (.D1(D1), .D2(D2), .D3(D3), .RST_N(rst_n), .DEC(DEC),
-                     .RST(RST), .CLP(CLP), .STM(STM), .SMP(SMP), .HLD(HLD), .INIT(INIT), .BITS(BITS));
+    phase_logic dut (.D1(D1), .D2(D2), .D3(D3), .D4(D4), .RST_N(rst_n), .DEC(DEC),
+                     .RST(RST), .CLP(CLP), .STM(STM), .SMP(SMP), .HLD(HLD), .RFS(RFS), .INIT(INIT),
+                     .BITS(BITS));
 
     // ------------------------------------------------------------------ bookkeeping
     int failures = 0;
@@ -76,13 +79,15 @@ module tb_phase_logic;
         end
     endtask
 
-    realtime d1_rise, d1_fall, d2_rise, d2_fall, d3_rise, d3_fall;
+    realtime d1_rise, d1_fall, d2_rise, d2_fall, d3_rise, d3_fall, d4_rise, d4_fall;
     always @(posedge D1) d1_rise = $realtime;
     always @(negedge D1) d1_fall = $realtime;
     always @(posedge D2) d2_rise = $realtime;
     always @(negedge D2) d2_fall = $realtime;
     always @(posedge D3) d3_rise = $realtime;
     always @(negedge D3) d3_fall = $realtime;
+    always @(posedge D4) d4_rise = $realtime;
+    always @(negedge D4) d4_fall = $realtime;
 
     function automatic bit at_tap(input realtime at, input realtime tap);
         return at - tap < 0.001 && at - tap > -0.001;
@@ -99,8 +104,8 @@ module tb_phase_logic;
     // ------------------------------------------------------------------ phase edges
     // Every output edge must fall on the tap edge that the phase table gives it.
     // The check waits 1 ps, so the tap records of the same instant are in.
-    localparam int SMP_ = 0, HLD_ = 1, STM_ = 2, RST_ = 3, CLP_ = 4, INIT_ = 5, PHASES = 6;
-    string   names [PHASES] = '{"SMP", "HLD", "STM", "RST", "CLP", "INIT"};
+    localparam int SMP_ = 0, HLD_ = 1, RFS_ = 2, STM_ = 3, RST_ = 4, CLP_ = 5, INIT_ = 6, PHASES = 7;
+    string   names [PHASES] = '{"SMP", "HLD", "RFS", "STM", "RST", "CLP", "INIT"};
     int      toggles [PHASES];
     realtime last_rise [PHASES];
     realtime last_fall [PHASES];
@@ -121,6 +126,7 @@ module tb_phase_logic;
 
     always @(SMP)  judge_edge(SMP_,  SMP,  d3_fall, d1_rise, 1'b0);
     always @(HLD)  judge_edge(HLD_,  HLD,  d3_rise, d1_fall, 1'b0);
+    always @(RFS)  judge_edge(RFS_,  RFS,  d3_rise, d4_rise, 1'b0);
     always @(STM)  judge_edge(STM_,  STM,  d3_fall, d2_rise, INIT);
     always @(RST)  judge_edge(RST_,  RST,  d3_rise, d1_fall, INIT);
     always @(CLP)  judge_edge(CLP_,  CLP,  d3_rise, d2_fall, INIT);
@@ -129,7 +135,7 @@ module tb_phase_logic;
     // ------------------------------------------------------------------ phase table
     // A quarter cycle after each CLK edge the order and gaps of its phase
     // edges are judged. In reset RST and CLP stay high and STM low, while the
-    // CMFB refresh phases SMP and HLD keep running.
+    // CMFB refresh phases SMP, HLD and RFS keep running.
     function automatic realtime gap(input realtime later, input realtime earlier);
         return later - earlier;
     endfunction
@@ -147,6 +153,9 @@ module tb_phase_logic;
         end
         check(gap(last_rise[HLD_], last_fall[SMP_]) >= MIN_GAP, "SMP to HLD separation at A");
         check(!(SMP && HLD), "SMP and HLD overlap in phase A");
+        check(last_rise[RFS_] == last_rise[HLD_], "RFS and HLD do not rise together at A3");
+        check(gap(last_fall[RFS_], last_rise[RFS_]) >= MIN_GAP, "A3 to A4 gap");
+        check(RFS === 1'b0, "RFS still high after A4");
     end
 
     always @(negedge clk) if (judged) begin
@@ -161,6 +170,7 @@ module tb_phase_logic;
                         "reset values of RST, CLP, STM and BITS");
         check(gap(last_rise[SMP_], last_fall[HLD_]) >= MIN_GAP, "HLD to SMP separation at B");
         check(!(STM && (CLP || RST)), "STM overlaps CLP or RST");
+        check(RFS === 1'b0, "RFS high in phase B");
     end
 
     // Every judged cycle that is wholly in or out of reset toggles each phase
@@ -171,6 +181,7 @@ module tb_phase_logic;
         if (judged && cycle >= 3) begin
             check(toggles[SMP_] == 2, $sformatf("SMP toggled %0d times in a cycle", toggles[SMP_]));
             check(toggles[HLD_] == 2, $sformatf("HLD toggled %0d times in a cycle", toggles[HLD_]));
+            check(toggles[RFS_] == 2, $sformatf("RFS toggled %0d times in a cycle", toggles[RFS_]));
             if (!was_reset && !INIT)
                 for (int phase = STM_; phase <= CLP_; phase++)
                     check(toggles[phase] == 2,

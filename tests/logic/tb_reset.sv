@@ -12,11 +12,12 @@ module tb_reset;
     localparam real CLK_TO_D1 = 0.6;
     localparam real D1_TO_D2  = 3.1;
     localparam real D2_TO_D3  = 4.4;
+    localparam real D3_TO_D4  = 5.3;
     localparam real RELEASE   = 5250.0;
     localparam real JUDGED    = 1250.0;
     localparam real SAMPLE    = 0.5;
     localparam int  CYCLES    = 16;
-    localparam int  OUTPUTS   = 7;
+    localparam int  OUTPUTS   = 8;
 
     // ------------------------------------------------------------------ stimulus
     // RST_N is low from time zero with no edge, and DEC stays unknown until the
@@ -33,22 +34,24 @@ module tb_reset;
         forever @(negedge clk) #40.0 dec = $random(seed);
     end
 
-    wire D1, D2, D3;
-    assign #(CLK_TO_D1)                       D1 = clk;
-    assign #(CLK_TO_D1 + D1_TO_D2)            D2 = clk;
-    assign #(CLK_TO_D1 + D1_TO_D2 + D2_TO_D3) D3 = clk;
+    wire D1, D2, D3, D4;
+    assign #(CLK_TO_D1)                                  D1 = clk;
+    assign #(CLK_TO_D1 + D1_TO_D2)                       D2 = clk;
+    assign #(CLK_TO_D1 + D1_TO_D2 + D2_TO_D3)            D3 = clk;
+    assign #(CLK_TO_D1 + D1_TO_D2 + D2_TO_D3 + D3_TO_D4) D4 = clk;
 
     // ------------------------------------------------------------------ design
-    wire RST, CLP, STM, SMP, HLD, INIT, BITS;
+    wire RST, CLP, STM, SMP, HLD, RFS, INIT, BITS;
 
-    phase_logic dut (.D1(D1), .D2(D2), .D3(D3), .RST_N(rst_n), .DEC(dec),
-                     .RST(RST), .CLP(CLP), .STM(STM), .SMP(SMP), .HLD(HLD), .INIT(INIT), .BITS(BITS));
+    phase_logic dut (.D1(D1), .D2(D2), .D3(D3), .D4(D4), .RST_N(rst_n), .DEC(dec),
+                     .RST(RST), .CLP(CLP), .STM(STM), .SMP(SMP), .HLD(HLD), .RFS(RFS), .INIT(INIT),
+                     .BITS(BITS));
 
     // ------------------------------------------------------------------ judge
     // From the second CLK rise on, every output is sampled every half
     // nanosecond and at each of its own changes.
-    string names [OUTPUTS] = '{"RST", "CLP", "STM", "SMP", "HLD", "INIT", "BITS"};
-    wire [OUTPUTS-1:0] outputs = {BITS, INIT, HLD, SMP, STM, CLP, RST};
+    string names [OUTPUTS] = '{"RST", "CLP", "STM", "SMP", "HLD", "RFS", "INIT", "BITS"};
+    wire [OUTPUTS-1:0] outputs = {BITS, INIT, RFS, HLD, SMP, STM, CLP, RST};
     bit  [OUTPUTS-1:0] unknown;
     int  samples = 0;
 

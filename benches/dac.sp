@@ -86,7 +86,7 @@ rdecb  DECBS  DECB  100
 
 xdac   VDDA VSS AOUTP AOUTN DEC DECB INIT INITB IBDAC CMT dac
 xint   VDDA VSS AOUTP AOUTN VCM CMT INIT INITB IBINT integrator
-xcmp   VDDA VSS XP XN AOUTP AOUTN DECQ DECBQ IBCMP SMP SMPB HLD HLDB STM STMB comparator
+xcmp   VDDA VSS XP XN AOUTP AOUTN DECQ DECBQ IBCMP SMP SMPB HLD HLDB STM STMB INIT comparator
 cdecq  DECQ  0 20f
 cdecbq DECBQ 0 20f
 

@@ -53,7 +53,7 @@ xld     VDDA VDDD 0 DEC   DECL                                       level_down
 xdrive  VDDA 0 VS SDRV SP SN CLP CLPB STM STMB                       sensor_drive
 xca     VDDA 0 SP SN CAP CAN VCM IBCA RST RSTB RFS TRF               charge_amp
 xcds    VDDA 0 CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB    cds
-xcmp    VDDA 0 XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
+xcmp    VDDA 0 XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB INIT comparator
 
 * ------------------------------------------------------------------ loads
 * The integrator's own bias sinks, DAC sink and the BITS input stand as the

@@ -53,7 +53,7 @@ cxn    XN 0 0.5p
 * Loop under test
 * ==============================================================================
 
-xcmp   VDDA VSS XP XN AOUTP AOUTN DECQ DECBQ IBCMP SMP SMPB HLD HLDB STM STMB comparator
+xcmp   VDDA VSS XP XN AOUTP AOUTN DECQ DECBQ IBCMP SMP SMPB HLD HLDB STM STMB INIT comparator
 xdac   VDDA VSS AOUTP AOUTN DEC DECB INIT INITB IBDAC CMTD dac
 xint   VDDA VSS AOUTP AOUTN VCM CMTI INIT INITB IBINT integrator
 cdecq  DECQ  0 10f

@@ -40,7 +40,10 @@ rstmb  STMBS  STMB  100
 rhld   HLDS   HLD   100
 rhldb  HLDBS  HLDB  100
 
-xcmp   VDDA VSS XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
+* out of reset
+vinit  INIT 0 0
+
+xcmp   VDDA VSS XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB INIT comparator
 cdec   DEC  0 20f
 cdecb  DECB 0 20f
 

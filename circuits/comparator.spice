@@ -2,7 +2,7 @@
 * comparator.spice  Offset-stored preamp, StrongARM latch and SR latch
 * ==============================================================================
 
-.subckt comparator VDDA VSS XP XN YP YN DEC DECB IB SMP SMPB HLD HLDB STM STMB
+.subckt comparator VDDA VSS XP XN YP YN DEC DECB IB SMP SMPB HLD HLDB STM STMB INIT
 
 * ------------------------------------------------------------------------------
 * Input capacitors and switches
@@ -59,6 +59,14 @@ xmr1   SET   HLD   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  
 xmr2   RESET HLD   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
 xmr3   QP    HLD   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
 xmr4   QN    HLD   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+
+* defined state while INIT
+* The latch and its SR latch would otherwise regenerate from floating nodes in
+* the supply ramp, before the first HLD, where PSP's missing voltage limiting
+* stops the transient. SET is held low, the tail then lifts RESET, and DEC
+* starts low. The dummy on RESET matches the load on SET.
+xmhs   SET   INIT  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+xmhr   RESET VSS   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
 
 * ------------------------------------------------------------------------------
 * Decision done and switch gates

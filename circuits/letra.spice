@@ -32,7 +32,7 @@ xca     VDDA VSS SP SN CAP CAN VCM IBCA RST RSTB RFS TRF             charge_amp
 xcds    VDDA VSS CAP CAN XP XN VCM IBCDS CLP CLPB SMP SMPB HLD HLDB cds
 
 * delta modulator
-xcmp    VDDA VSS XP XN AOUTP AOUTN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB comparator
+xcmp    VDDA VSS XP XN AOUTP AOUTN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB INIT comparator
 xdac    VDDA VSS AOUTP AOUTN DEC DECB INIT INITB IBDAC CMT         dac
 xint    VDDA VSS AOUTP AOUTN VCM CMT INIT INITB IBINT              integrator
 

@@ -86,7 +86,9 @@ rdecb  DECBS  DECB  100
 
 xdac   VDDA VSS AOUTP AOUTN DEC DECB INIT INITB IBDAC CMT dac
 xint   VDDA VSS AOUTP AOUTN VCM CMT INIT INITB IBINT integrator
-xcmp   VDDA VSS XP XN AOUTP AOUTN DECQ DECBQ IBCMP SMP SMPB HLD HLDB STM STMB INIT comparator
+* The comparator is out of INIT from the start, so that its decision can be read
+* while the DAC is still held.
+xcmp   VDDA VSS XP XN AOUTP AOUTN DECQ DECBQ IBCMP SMP SMPB HLD HLDB STM STMB VSS comparator
 cdecq  DECQ  0 20f
 cdecbq DECBQ 0 20f
 

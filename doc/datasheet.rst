@@ -13,12 +13,13 @@ letra-sense is a fully differential capacitance-to-voltage converter IP for capa
 sensors on IHP SG13G2. It turns the difference C+ − C− of a three-terminal sensor into an analog level and a
 bitstream, with a sensitivity of Vs/Cf (3 mV/fF at Vs = 1.5 V and Cf = 0.5 pF per side) over ±50 fF.
 
-A charge amplifier turns the sensor charge Vs·(C+ − C−) into a voltage across Cf, and a clamp-capacitor CDS stage
-removes its reset level, offset and flicker noise. A switched-capacitor comparator decides once per 1 µs cycle
-whether the integrator lies above or below the sampled CDS output x, and a 1-bit current DAC steps a 20 pF
-integrator by 25 mV (8.3 fF) toward it. A sweep current of one DAC unit breaks the staircase that equal steps
-would leave in the DC transfer, so a 64-cycle average lands within 0.13 fF of x. The integrator's triangle wave is
-the analog level (AOUTP − AOUTN), and the decisions are the bitstream (BITS).
+A charge amplifier turns the sensor charge Vs·(C+ − C−) into a voltage across Cf, while its switched-capacitor CMFB
+holds the virtual grounds SP and SN at their reset level, so the sensor sees the whole of Vs whatever the parasitic
+capacitance. A clamp-capacitor CDS stage removes the reset level, offset and flicker noise. A switched-capacitor
+comparator decides once per 1 µs cycle whether the integrator lies above or below the sampled CDS output x, and a
+1-bit current DAC steps a 20 pF integrator by 25 mV (8.3 fF) toward it. A sweep current of one DAC unit breaks the
+staircase that equal steps would leave in the DC transfer, so a 64-cycle average lands within 0.13 fF of x. The
+integrator's triangle wave is the analog level (AOUTP − AOUTN), and the decisions are the bitstream (BITS).
 
 The block diagram shows the signal path.
 
@@ -26,8 +27,9 @@ The block diagram shows the signal path.
 
     SDRV ─┬─ C+ ─► SP ─┐  ┌────────────┐   ┌──────────────┐  x  ┌──────────────┐ DEC ┌─────┐
           └─ C− ─► SN ─┴─►│ charge amp │──►│ CDS: clamp   │────►│ SC comparator│────►│ DAC │──┐
-    CDRV ── Ccm ─► SP, SN │ OTA1, Cf   │   │ caps + OTA2  │  y  │ preamp+latch │     └─────┘  │ ±0.25 µA
-                          └────────────┘   └──────────────┘ ┌──►└──────────────┘──► BITS      ▼ + sweep
+    CDRV ── Ccm ─► SP, SN │ OTA1, Cf,  │   │ caps + OTA2  │  y  │ preamp+latch │     └─────┘  │ ±0.25 µA
+                          │ SC CMFB    │   └──────────────┘ ┌──►└──────────────┘──► BITS      ▼ + sweep
+                          └────────────┘                    │
     CLK, RST_N ─► delay line ─► logic ─► level shifters ─► switches   AOUTP/N ◄─ integrator 2 × 20 pF + CMFB
 
 The analog blocks are sg13_hv MOS at 3.3 V with cap_cmim and rppd. The phase logic runs from a 1.2 V supply on

@@ -81,9 +81,10 @@ simulation that shows it, the whole front end at slow_cold at 2 and 5 pF per inp
        2 to 5 pF reaches 0.91 % against the 1 % row, and the term takes about 2 % of the ±5 % sensitivity row at
        both cap corners.
      - degrades margin on the parasitic row
-     - Fixed. The CMFB of the charge amplifier now senses SP and SN with continuous-time PMOS pairs against VCM
-       (cmfb_ct), so the input common mode is held at VCM in phase B and the output common mode takes up the
-       residual charge Vs·(Cs − Ccm).
+     - Fixed. The CMFB of the charge amplifier senses SP and SN, so the input common mode is held at its phase-A
+       value in phase B and the output common mode takes up the residual charge Vs·(Cs − Ccm). It is the
+       switched-capacitor cmfb_sc, refreshed from A3 to A4 and on the loop from A4 to the next A3 (rows S2 and
+       R11). Continuous-time PMOS pairs against VCM (cmfb_ct) held the input common mode until row S2 was mended.
      - parasitic row at slow_cold; input_cm_change row at every corner at 2 and 5 pF; frontend sensitivity row at
        every corner
 
@@ -107,8 +108,10 @@ logic, and the drawn core were reviewed by hand calculation before they were bui
        4.5 fC. The loop then holds the input common mode about 11 mV off for the rest of phase B, and the sensor is
        driven by Vs − 11 mV (−0.7 % of sensitivity).
      - breaks the 3 mV input common-mode budget
-     - The input common mode is sensed by continuous-time pairs whose gates hold no charge, so an injection decays
-       instead of being stored. Half-size dummies on both sides of each reset switch take back its channel charge.
+     - No switch on CMC moves between B1 and the x sample. The switched caps of cmfb_sc are refreshed from A3 to
+       A4, while the reset holds the inputs, and the transfer switches stay closed from A4 until the next A3 (row
+       R11). Half-size dummies on both sides of each reset switch take back its channel charge. Until row S2 was
+       mended, continuous-time pairs whose gates hold no charge sensed the inputs instead.
      - input_cm_change row (parasitic bench) at every corner at 2 and 5 pF; sensitivity and parasitic rows;
        ca_cm_stability row
    * - R9
@@ -122,6 +125,67 @@ logic, and the drawn core were reviewed by hand calculation before they were bui
      - The drawn charge_amp must pass LVS with no ideal element, but ota_fc and cmfb_sc, which it shares with the
        CDS stage, carried wire-estimate capacitors on inner nodes.
      - breaks LVS
-     - No wire estimate sits inside ota_fc, cmfb_sc or cmfb_ct, where the device capacitance is tens of
+     - No wire estimate sits inside ota_fc or cmfb_sc, where the device capacitance is tens of
        femtofarads. The CDS keeps its estimates on its own nets (GP, GN, XP, XN, CMC).
      - LVS of charge_amp in signoff/charge_amp.toml; cds_loop rows
+
+4. Review of the signed-off design
+==================================
+
+After sign-off the netlists, the drawn core, the records and whole-converter waveforms were read as at a design
+review. The findings below are faults in what was built, not in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2
+     - The CMFB of the charge amplifier was continuous-time (cmfb_ct), while the specification lists a
+       switched-capacitor CMFB in the charge amplifier, and the datasheet said that the drawn core held one.
+     - departs from the specification
+     - The charge amplifier instances cmfb_sc sensing SP and SN. Its caps are refreshed from A3 to A4 (RFS) and
+       stay on the loop from A4 to the next A3 (TRF), from a fourth delay tap and one more level shifter (row
+       R11). cmfb_ct is gone.
+     - input_cm_change, parasitic, sensitivity and nonlinearity rows (parasitic and frontend benches) and
+       ca_cm_stability (ca_loop bench, switched caps on the loop), every corner, extracted core; phase_gaps row
+       with A4 (phases bench)
+   * - S3
+     - The halves of the drawn core were translated, not mirrored. SP carried 105.9 fF of wiring and SN 119.0 fF,
+       and SN had 7.7 fF more to VDDA than SP, so a 10 mV VDDA step between the clamp opening and the x sample
+       moved x by 0.23 mV (0.076 fF) at 0 fF in a trial of the tt front-end point, against 0.000 fF with the
+       schematic core.
+     - degrades margin
+     - The core is drawn mirror-symmetric about its vertical axis, each device of one half with its twin at the
+       mirrored place, and SP/SN and CAP/CAN on mirrored tracks.
+     - supply_step row (at most 0.01 fF, every corner, extracted core); the extraction record of datasheet
+       section 7
+
+5. Review of the changes after sign-off
+=======================================
+
+The changes to the charge amplifier's CMFB and its phases were reviewed by hand calculation before they were
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The taps change only at A1 to A3 and B1 to B3, so no edge lies between A3 and B1 for the CMFB refresh to
+       end on. The reset phase and its complement would close the transfer switches at B1 or later, where they
+       draw about 4.5 fC from CMC and freeze it for phase B, an 11 mV input common-mode move after the clamp opens
+       (about +0.7 % of sensitivity).
+     - breaks the input common-mode row
+     - A fourth tap D4 (one more RC section of the delay line) and one more level shifter. The refresh runs from
+       A3 to A4 and the transfer from A4 to the next A3, so no switch on CMC toggles between B1 and the x sample.
+     - input_cm_change row at every corner at 2 and 5 pF; phase_gaps row with the A3 to A4 gap (phases bench)

@@ -105,9 +105,14 @@ filter then left 50 to 56° of margin and rang for tens of cycles after INIT, so
 A switched-capacitor CMFB that senses SP and SN holds the voltage across its sensing caps as it stands just after
 B1, so every charge that lands on CMC or on the inputs at B1 stays as an input common-mode offset for the rest of
 phase B. On the first cut this moved the input common mode by 31 mV at fast_hot without a dummy and by 15 mV with
-one. The CMFB of the charge amplifier is now a continuous-time block (cmfb_ct): two PMOS pairs compare SP and SN
-with VCM, each on its own 10 µA tail, and a diode at the sink density drives CMC. Its gates store no charge, so an
-injection decays. The common-mode loop keeps 57 to 61° of margin over the corners (ca_loop).
+one. The CMFB of the charge amplifier was then made a continuous-time block (cmfb_ct), two PMOS pairs comparing SP
+and SN with VCM, whose gates store no charge, so that an injection decayed. The specification asks for a
+switched-capacitor CMFB there, so the charge amplifier now takes cmfb_sc again with its own phases: its caps are
+refreshed from A3 to A4, while the reset holds the inputs, and stay on the loop from A4 to the next A3. No switch on
+CMC then moves between B1 and the x sample, and the charge that the reset switches release at B1 decays through the
+loop as it did with cmfb_ct. On the schematic the input common-mode change from the clamp opening to the x sample
+is 0.49, 0.93 and 1.53 mV at slow_cold, tt and fast_hot (parasitic bench, against 1.97 mV with cmfb_ct at
+fast_hot), and the common-mode loop keeps 88 to 89° of margin (ca_loop).
 
 1.13 Reset-switch charge at the end of the reset
 ------------------------------------------------
@@ -164,6 +169,15 @@ which left VBP pre-biased below its working point. With a true ramp VBP slews at
 gates, and 14.5 µs after the ramp the NMOS current was still 10 % low and the sweep error read 11 % (fast_hot). The
 dac bench now starts from an operating point at full supply with INIT asserted. The converter itself starts from
 a supply ramp in the function bench, whose start-up row holds this slew.
+
+1.19 CMFB refresh window at fast_hot
+------------------------------------
+
+The fourth delay tap first took a section equal to the other two (rppd 0.5/54 µm and a 150 fF cmim). The refresh
+of the charge amplifier's CMFB then lasted only 1.56 ns at the switch gates at fast_hot (phases bench), against
+2.45 ns at tt, because A4 starts at the fast edge of the refresh shifter's complement while A3 ends at the slowest
+of four shifters, after the longer decode of RST. The third section's rppd is now 81 µm, which gives 2.92 ns from
+A3 to A4 at fast_hot and 4.08 ns at tt.
 
 2. Benches and the simulator
 ============================
@@ -312,6 +326,25 @@ after a strobe of its y ramp, with the same kind of stop ("trouble with node ibc
 that deck had run to its end without it. The shunt is therefore set only in the two decks that stopped in the ramp,
 the function deck and the front-end points, and every deck now runs as it did in a CI run that reached its end. Its
 leak, 1 pA at 1 V, is far below the femtocoulomb charges that the benches measure.
+
+2.14 StrongARM latch in the supply ramp
+---------------------------------------
+
+With the switched-capacitor CMFB in the charge amplifier, the +50 fF front-end point of the model bench stopped at
+tt with 'timestep too small' at 0.93 µs, in the supply ramp, in two runs of the same files (the node shunt of note
+2.13 set). A copy of the point that saved every node showed the comparator's StrongARM regenerating at VDDA of
+about 0.95 V: SET and RESETB moving at 5 to 17 V/µs, from nodes on which every device is still nearly off. Before
+the first clock edge HLD is low, so the latch's tail is on and its reset off through the whole ramp. An NMOS now
+holds SET low while INIT is asserted, the tail then lifts RESET, and DEC starts low, with an equal dummy on RESET.
+The same point then ran to its end, and so did the whole model bench and the frontend bench at tt.
+
+2.15 Overlaps hidden in the phases bench
+----------------------------------------
+
+ngspice's `compose ... values $&a $&b` reads a negative substituted value as a subtraction from the value before
+it, so an overlap of two phase edges merged into its neighbour and could not show as a negative gap. Every value
+substituted there is now in parentheses. The gaps of the earlier runs were all positive, and their figures did not
+move.
 
 3. Layout
 =========

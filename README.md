@@ -2,17 +2,19 @@
 
 letra-sense is a fully differential capacitance-to-voltage converter IP for capacitive MEMS pressure and vibration
 sensors on IHP SG13G2. A charge amplifier turns the sensor charge Vs·(C+ − C−) into a voltage across Cf = 0.5 pF
-per side, a clamp-capacitor CDS stage removes its reset level, offset and flicker noise, and a delta modulator
-tracks the sampled CDS output x: a switched-capacitor comparator decides once per 1 µs cycle whether the
-integrator lies above or below x, and a 1-bit current DAC steps a 20 pF integrator by 25 mV (8.3 fF) toward it.
-The integrator's triangle wave is the analog level, and the decisions are the bitstream. The sensitivity is Vs/Cf,
-3 mV per fF at Vs = 1.5 V, over ±50 fF, from a 3.0 to 3.6 V supply at −40 to 125 °C.
+per side, while its switched-capacitor CMFB holds the virtual grounds SP and SN at their reset level. A
+clamp-capacitor CDS stage removes the reset level, offset and flicker noise, and a delta modulator tracks the
+sampled CDS output x: a switched-capacitor comparator decides once per 1 µs cycle whether the integrator lies above
+or below x, and a 1-bit current DAC steps a 20 pF integrator by 25 mV (8.3 fF) toward it. The integrator's triangle
+wave is the analog level, and the decisions are the bitstream. The sensitivity is Vs/Cf, 3 mV per fF at Vs =
+1.5 V, over ±50 fF, from a 3.0 to 3.6 V supply at −40 to 125 °C.
 
 ```
  SDRV ─┬─ C+ ─► SP ─┐  ┌────────────┐   ┌──────────────┐  x  ┌──────────────┐ DEC ┌─────┐
        └─ C− ─► SN ─┴─►│ charge amp │──►│ CDS: clamp   │────►│ SC comparator│────►│ DAC │──┐
- CDRV ── Ccm ─► SP, SN │ OTA1, Cf   │   │ caps + OTA2  │  y  │ preamp+latch │     └─────┘  │ ±0.25 µA
-                       └────────────┘   └──────────────┘ ┌──►└──────────────┘──► BITS      ▼ + sweep
+ CDRV ── Ccm ─► SP, SN │ OTA1, Cf,  │   │ caps + OTA2  │  y  │ preamp+latch │     └─────┘  │ ±0.25 µA
+                       │ SC CMFB    │   └──────────────┘ ┌──►└──────────────┘──► BITS      ▼ + sweep
+                       └────────────┘                    │
  CLK, RST_N ─► delay line ─► logic ─► level shifters ─► switches   AOUTP/N ◄─ integrator 2 × 20 pF + CMFB
 ```
 

@@ -8,20 +8,25 @@
 * Sensing caps from the sensed nodes to CMC
 * ------------------------------------------------------------------------------
 
-* 0.2 pF each. With the switched caps on the loop, 0.6 pF against the 0.7 pF
-* of sink gates on CMC passes about 0.46 of the sensed common mode to CMC.
-xccp   CMC  OUTP cap_cmim w=11.5u l=11.5u
-xccn   CMC  OUTN cap_cmim w=11.5u l=11.5u
+* 0.2 pF a side in two units, for a common-centroid quad. With the switched
+* caps on the loop, 0.6 pF against the 0.7 pF of sink gates on CMC passes
+* about 0.46 of the sensed common mode to CMC.
+xccp1  CMC  OUTP cap_cmim w=8.13u l=8.13u
+xccp2  CMC  OUTP cap_cmim w=8.13u l=8.13u
+xccn1  CMC  OUTN cap_cmim w=8.13u l=8.13u
+xccn2  CMC  OUTN cap_cmim w=8.13u l=8.13u
 
 * ------------------------------------------------------------------------------
 * Switched caps, charged to VCM - CMREF while SMP is high,
 * bottom plates on the output side
 * ------------------------------------------------------------------------------
 
-* 0.1 pF each, half a sensing cap, so each refresh takes out a third of the
-* charge error on the sensing caps
-xcsp   SBP  SWP  cap_cmim w=8.1u l=8.1u
-xcsn   SBN  SWN  cap_cmim w=8.1u l=8.1u
+* 0.1 pF a side in two units, half a sensing cap, so each refresh takes out a
+* third of the charge error on the sensing caps
+xcsp1  SBP  SWP  cap_cmim w=5.73u l=5.73u
+xcsp2  SBP  SWP  cap_cmim w=5.73u l=5.73u
+xcsn1  SBN  SWN  cap_cmim w=5.73u l=5.73u
+xcsn2  SBN  SWN  cap_cmim w=5.73u l=5.73u
 
 * refresh
 * Minimum switches, about 2 kOhm, settle 0.1 pF in well under the 2 ns of the

@@ -698,10 +698,93 @@ The curves below come from the data files that the benches write, in the runs th
 7. Layout
 =========
 
-The drawn core is the charge amplifier: OTA1 with an interdigitated input pair, the switched-capacitor CMFB, the
-reset switches and the two Cf split into four units in a common-centroid ABBA row with dummies. The drawing script
-places the PDK's KLayout PCells and draws the wires itself, with no general router. Magic extracts the capacitance
-of the core, and every bench that includes the charge amplifier simulates that extracted netlist.
+The drawn core is the charge amplifier: OTA1 with its input pair interdigitated in the common-centroid order
+ABBABAAB with a dummy at each end, the switched-capacitor CMFB with its sensing and switched caps in common-centroid
+quads, the reset switches with their dummies, and the two Cf split into four units in a cross quad with dummy
+columns. The core is mirror-symmetric about its vertical axis. Every device of the half that holds SP and CAN has
+its twin at the mirrored place in the half that holds SN and CAP, SP/SN and CAN/CAP run on mirrored tracks, and a
+net that changes sides crosses over on the axis. The drawing script places the PDK's KLayout PCells and draws the
+wires itself, with no general router. Magic extracts the capacitance of the core, and every bench that includes
+the charge amplifier simulates that extracted netlist.
+
+The table below gives the capacitance that the extraction puts on each side, in fF, from ``signoff extract
+signoff/charge_amp.toml charge_amp`` on commit 46c09d8 (extracted layout). A net of one half is compared with its
+twin in the other (FN with FP, for example).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - To
+     - SP
+     - SN
+     - CAN
+     - CAP
+   * - VSS
+     - 41.68
+     - 41.63
+     - 50.01
+     - 49.91
+   * - VDDA
+     - 27.61
+     - 27.62
+     - 36.12
+     - 36.12
+   * - own output or virtual ground, across Cf
+     - 4.04
+     - 4.04
+     - 4.04
+     - 4.04
+   * - OTA tail
+     - 8.86
+     - 8.86
+     - –
+     - –
+   * - own folding node (FN, FP)
+     - 2.51
+     - 2.51
+     - 3.55
+     - 3.55
+   * - own PMOS source node (PN, PP)
+     - –
+     - –
+     - 2.55
+     - 2.55
+   * - NMOS cascode gate
+     - 0.10
+     - 0.10
+     - 1.94
+     - 1.94
+   * - own CMFB switch node (SWP, SWN)
+     - 1.32
+     - 1.32
+     - 0.08
+     - 0.09
+   * - CMC
+     - 1.91
+     - 1.91
+     - 0.52
+     - 0.52
+   * - RSTB
+     - 0.79
+     - 0.79
+     - 1.45
+     - 1.45
+   * - RST
+     - 0.89
+     - 0.89
+     - 1.39
+     - 1.39
+   * - every net
+     - 95.46
+     - 95.42
+     - 106.02
+     - 105.91
+
+Every other net carries less than 0.6 fF to any of the four, and the two sides of each pair differ by less than
+1 % wherever a net carries more than 0.1 fF. The outputs couple 2.72 fF to each other and the virtual grounds
+3.58 fF. The junction areas of the extracted netlist are not symmetric (design failure 3.6), and the supply_step
+row is open for that reason.
 
 .. begin generated: layout
 

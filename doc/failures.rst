@@ -391,6 +391,33 @@ switch rises on Metal4 instead of running between two output drops. CAN to CAP f
 to 1.4 fF each, and the capacitance across each Cf to 4.1 and 4.4 fF. In the same hand deck x is 148.5 mV at tt
 (−0.7 % from the schematic) and 164.2 mV at fast_hot (−0.7 %), and the core area grew from 14,586 to 18,297 µm².
 
+3.5 Translated halves
+---------------------
+
+The core of note 3.4 placed its P and N halves side by side in the same order, so SP carried 105.9 fF of wiring and
+SN 119.0 fF, with 7.7 fF more from SN than from SP to VDDA. The core is now drawn mirror-symmetric: the script plans
+the half that holds SP and CAN and draws it a second time mirrored about the vertical axis with every net
+exchanged for its twin, and a net that changes sides crosses over on the axis. Two lessons of note 3.4 held in the
+mirrored cell as well. Without taps on both sides of each reset switch and dummy, the dummies added 0.7 fF across
+each Cf, and with the virtual grounds on the lower tracks of every channel and the outputs on the upper ones the
+capacitance across each Cf fell from 4.5 to 4.0 fF. The extracted SP and SN now differ by 0.11 % or less to each
+supply and by less than 1 % to every net that carries more than 0.1 fF (datasheet section 7). The core grew to 23,187 µm².
+
+3.6 Junction area of the reset dummies
+--------------------------------------
+
+The supply_step row reads 0.031 to 0.038 fF on the mirrored core (signoff sim of the supply_step bench on commit
+46c09d8, three corners), against 0.0000018 fF on the schematic. Magic gives the second terminal of a transistor
+whose source and drain are one net no area, and ext2spice then writes on the first such terminal that it reaches
+the whole diffusion area of the net, n+ and p+ together, which are one resistance class in the kit's Magic
+technology. On SP and CAN that is the PMOS dummy, whose junction is to the well on VDDA, and on SN and CAP the NMOS
+dummy, whose junction is to VSS: 7.6 pm² with 79 µm of edge on each virtual ground and 12.8 pm² with 152 µm on each
+output, on the other dummy 0. The drawing is mirror-symmetric, and the netlist is not. The same point decks run
+by hand on the same extracted netlists, with only the second terminal of the eight reset dummies set to its drawn
+1.7 pm² and 10.7 µm, read 0.000019 fF at tt, 0.000023 fF at slow_cold and 0.000013 fF at fast_hot, and x at 0 fF
+moved from −44 µV to −1 µV at tt. The row stays in signoff/pending as a fault of the extraction. Which dummy takes
+the area follows the order in which ext2spice reaches the devices, so the layout was not arranged to steer it.
+
 4. Model and logic
 ==================
 

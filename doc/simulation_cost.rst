@@ -5,11 +5,10 @@ letra-sense simulation cost
 1. Devices
 ==========
 
-The converter holds 282 PSP MOS instances in the netlist that the function bench simulates, with the logic
+The converter holds 301 PSP MOS instances in the netlist that the function bench simulates, with the logic
 running as its SystemVerilog through d_cosim. An array drawn with m counts once, since ngspice evaluates it once.
-The SPICE view of the logic's routed netlist (164 MOS: 2 flip-flops, 6 gates, a tie cell, 6 clock-tree
-buffers and 10 port buffers, against 94 MOS for the hand netlist of kit cells it replaced) is simulated only in the
-phases bench, whose three corners took 5.3 minutes of CPU in the CI run of commit c33fb41, against 3.6 minutes with
+The SPICE view of the logic's routed netlist (178 MOS in 28 kit cells, against 94 MOS for the hand netlist of
+kit cells that the first view replaced) is simulated only in the phases bench, whose three corners took 5.3 minutes of CPU in the CI run of commit c33fb41, against 3.6 minutes with
 the hand netlist in that of 590101c.
 
 The table lists the MOS of each block.
@@ -24,25 +23,25 @@ The table lists the MOS of each block.
      - 24
      - 1
    * - delay_line
-     - 12
+     - 16
      - 1
    * - level_up
      - 12
-     - 6
+     - 7
    * - level_down
      - 4
      - 1
    * - sensor_drive
      - 6
      - 1
-   * - charge_amp (ota_fc 14, cmfb_ct 7, reset switches and dummies 12)
-     - 33
+   * - charge_amp (ota_fc 14, cmfb_sc 8, reset switches and dummies 12)
+     - 34
      - 1
    * - cds (ota_fc 14, cmfb_sc 8)
      - 26
      - 1
    * - comparator
-     - 47
+     - 49
      - 1
    * - dac
      - 44

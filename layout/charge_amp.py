@@ -52,10 +52,13 @@ def mirror(net):
 # The virtual grounds lie low and the outputs high, which keeps the Metal4
 # rises of the switches and the output drops under the caps short. A right
 # net is listed beside its twin's place, because in the right half the two
-# swap.
+# swap. The lowest track of a channel couples to the row below, so it is a VSS
+# shield. With RST there, the sinks' gates (CMC) and the virtual grounds took
+# 0.3 and 0.1 fF more from RST than from RSTB, and the input common mode moved
+# 1.6 mV more after the clamp opening at fast_hot.
 QUIET = ("VDDA", "VSS")
 SENSITIVE = ("CAN", "CAP", "SP", "SN")
-TRACK_ORDER = ["RST", "RSTB", "RFS", "TRF",
+TRACK_ORDER = ["VSS", "RST", "RSTB", "RFS", "TRF",
                "VDDA", "SP", "VSS", "SN", "VDDA",
                "IB", "VCM", "VBP", "CMREF", "xota/VCN", "xota/TAIL", "xota/PN", "xota/PP",
                "xcmfb/SBP", "xcmfb/SBN", "CMC", "xota/FN", "xota/FP", "xcmfb/SWP", "xcmfb/SWN",

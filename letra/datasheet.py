@@ -79,6 +79,7 @@ LABELS = {
     "ca_settling":             "Charge-amplifier loop crossover",
     "input_cm_change":         "Input CM change, clamp opening to x",
     "loop_nonlinearity":       "Loop nonlinearity, ±50 fF in 1 kHz",
+    "supply_step":             "x move after a 10 mV VDDA step",
 }
 
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|not measured)")

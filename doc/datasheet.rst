@@ -204,7 +204,7 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 
 .. begin generated: characteristics
 
-The figures come from ``signoff run signoff/letra.toml`` in the CI run of c366a19. Min and max are taken over every
+The figures come from ``signoff run signoff/letra.toml`` in the CI run of 240e08c. Min and max are taken over every
 corner and condition of a row, and typ is the tt figure nearest the limit (the mean for a mismatch row).
 
 4.1 Specification rows
@@ -227,26 +227,26 @@ The rows of the specification, with the main-function and stability rows, are he
      - Status
    * - Level at the bench sensor, tt
      - tt
-     - 49.71
-     - 49.71
-     - 49.71
+     - 49.54
+     - 49.54
+     - 49.54
      - 47.5 to 52.5
      - fF
      - extracted core
      - met
    * - Level at the bench sensor
      - every corner
-     - 49.14
-     - 49.71
-     - 49.84
+     - 49.08
+     - 49.54
+     - 49.61
      - 45 to 55
      - fF
      - extracted core
      - met
    * - Start-up after RST_N
      - every corner
+     - 6
      - 7
-     - 8
      - 8
      - ≤ 20
      - cycles
@@ -254,126 +254,126 @@ The rows of the specification, with the main-function and stability rows, are he
      - met
    * - Sensitivity error at x
      - every corner
-     - −1.692
-     - −0.8826
-     - −0.7682
+     - −1.267
+     - −0.9278
+     - −0.7782
      - −5 to 5
      - %
      - extracted core
      - met
    * - Nonlinearity at x, ±50 fF
      - every corner
-     - 3.37e-05
-     - 8.267e-05
-     - 0.02609
+     - 5.748e-05
+     - 5.748e-05
+     - 0.001754
      - ≤ 0.5
      - %
      - extracted core
      - met
    * - Input-referred offset, mean ± 3σ
      - tt, 10 mismatch samples
-     - −3.142
-     - 0.3583
-     - 3.858
+     - −1.476
+     - 0.1919
+     - 1.86
      - −5 to 5
      - fF
      - extracted core
      - met
    * - Sensitivity change, 2 to 5 pF
      - slow_cold
-     - 0.05828
+     - 0.05666
      - 
-     - 0.05828
+     - 0.05666
      - ≤ 1
      - %
      - extracted core
      - met
    * - Charge-amplifier phase margin, sense
      - every corner, cpar 2 and 5 pF
-     - 90.13
-     - 90.21
-     - 90.3
+     - 90.15
+     - 90.22
+     - 90.31
      - ≥ 55
      - °
      - extracted core
      - met
    * - Resolution in 1 kHz
      - every corner
-     - 0.05544
-     - 0.05872
-     - 0.06973
+     - 0.05517
+     - 0.05945
+     - 0.0686
      - ≤ 0.5
      - fF
      - model
      - met
    * - Supply current
      - tt
-     - 0.6473
-     - 0.6473
-     - 0.6473
+     - 0.6244
+     - 0.6244
+     - 0.6244
      - ≤ 1.5
      - mA
      - extracted core
      - met
    * - Nonlinearity at x, ±50 fF
      - every corner
-     - 3.37e-05
-     - 8.267e-05
-     - 0.02609
+     - 5.748e-05
+     - 5.748e-05
+     - 0.001754
      - ≤ 0.2
      - %
      - extracted core
      - stretch, met
    * - Resolution in 1 kHz
      - every corner
-     - 0.05544
-     - 0.05872
-     - 0.06973
+     - 0.05517
+     - 0.05945
+     - 0.0686
      - ≤ 0.2
      - fF
      - model
      - stretch, met
    * - Charge-amplifier phase margin, reset
      - every corner, cpar 2 and 5 pF
-     - 86.54
-     - 86.68
-     - 87.48
+     - 87.11
+     - 87.24
+     - 87.84
      - ≥ 45
      - °
      - extracted core
      - met
    * - Charge-amplifier CM loop margin
      - every corner
-     - 58.28
-     - 59.83
-     - 61.23
+     - 88.76
+     - 89.03
+     - 89.61
      - ≥ 45
      - °
      - extracted core
      - met
    * - CDS loop margin, amplifying
      - every corner
-     - 80.1
-     - 80.71
-     - 81.24
+     - 80
+     - 80.56
+     - 81.05
      - ≥ 55
      - °
      - extracted core
      - met
    * - CDS loop margin, clamped
      - every corner
-     - 78.82
-     - 79.6
-     - 80.29
+     - 78.7
+     - 79.45
+     - 80.11
      - ≥ 45
      - °
      - extracted core
      - met
    * - CDS CM loop margin
      - every corner
-     - 84.98
-     - 85.76
-     - 86.36
+     - 86.98
+     - 87.55
+     - 87.65
      - ≥ 45
      - °
      - extracted core
@@ -389,9 +389,9 @@ The rows of the specification, with the main-function and stability rows, are he
      - met
    * - Model against transistor sensitivity
      - every corner
-     - 0.1032
-     - 0.1032
-     - 0.5504
+     - 0.02612
+     - 0.02612
+     - 0.1386
      - ≤ 2
      - %
      - model
@@ -425,9 +425,9 @@ The rows of the specification, with the main-function and stability rows, are he
      - met
    * - Logic hold slack
      - one run
-     - 0.1658
-     - 0.1658
-     - 0.1658
+     - 0.1606
+     - 0.1606
+     - 0.1606
      - ≥ 0
      - ns
      - routed netlist
@@ -462,18 +462,18 @@ The project's own rows below hold the block budgets that the design rests on.
      - Status
    * - DAC up/down step match
      - every corner
-     - 0.005441
-     - 0.005441
-     - 0.03677
+     - 0.005587
+     - 0.005587
+     - 0.03674
      - ≤ 0.05
      - %
      - schematic
      - met
    * - DAC sweep ratio, nominal
      - every corner
-     - −0.284
-     - 0.2187
-     - 0.7396
+     - −0.2818
+     - 0.2193
+     - 0.7402
      - −3 to 3
      - %
      - schematic
@@ -489,18 +489,18 @@ The project's own rows below hold the block budgets that the design rests on.
      - met
    * - Comparator decision at 1 mV
      - every corner
-     - 3.565
-     - 4.317
-     - 5.675
+     - 3.593
+     - 4.348
+     - 5.719
      - ≤ 20
      - ns
      - schematic
      - met
    * - Leak across the integrator
      - every corner
-     - 7.007
-     - 45.18
-     - 45.18
+     - 7.034
+     - 44.61
+     - 44.61
      - ≥ 4
      - GΩ
      - schematic
@@ -526,17 +526,17 @@ The project's own rows below hold the block budgets that the design rests on.
    * - Phase gaps at the switch gates
      - every corner
      - 2.68
-     - 3.4
-     - 4.73
+     - 3.39
+     - 4.72
      - ≥ 2
      - ns
      - schematic
      - met
    * - CMFB refresh phase separation
      - every corner
-     - 6.59
-     - 7.75
-     - 10.18
+     - 3.01
+     - 4.2
+     - 5.97
      - ≥ 2
      - ns
      - schematic
@@ -552,27 +552,36 @@ The project's own rows below hold the block budgets that the design rests on.
      - met
    * - Charge-amplifier loop crossover
      - every corner, cpar 2 and 5 pF
-     - 4.333
-     - 5.049
-     - 8.903
+     - 4.077
+     - 4.739
+     - 8.134
      - ≥ 3.2
      - MHz
      - extracted core
      - met
    * - Input CM change, clamp opening to x
      - every corner
-     - 0.46
-     - 0.46
-     - 1.971
+     - 0.655
+     - 1.319
+     - 2.792
      - ≤ 3
      - mV
      - extracted core
      - met
+   * - x move after a 10 mV VDDA step
+     - every corner
+     - 0.03091
+     - 0.03433
+     - 0.03822
+     - ≤ 0.01
+     - fF
+     - extracted core
+     - unmet, pending
    * - Loop nonlinearity, ±50 fF in 1 kHz
      - every corner
-     - 0.09601
-     - 0.09713
-     - 0.1055
+     - 0.09794
+     - 0.1032
+     - 0.1032
      - ≤ 0.15
      - %
      - model
@@ -592,7 +601,7 @@ The sign-off run holds the offset and the DAC sweep ratio to their limits with 1
 
 .. begin generated: mismatch
 
-The longer mismatch set (make mc on commit fe8a25e) gives the figures below, with fixed seeds at tt.
+The longer mismatch set (make mc on commit 240e08c) gives the figures below, with fixed seeds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -608,10 +617,10 @@ The longer mismatch set (make mc on commit fe8a25e) gives the figures below, wit
      - Source
    * - Input-referred offset
      - 30
-     - 0.1642
-     - 1.015
-     - −2.88
-     - 3.209
+     - 0.02531
+     - 0.8867
+     - −2.635
+     - 2.685
      - −5 to 5
      - fF
      - extracted core
@@ -659,13 +668,13 @@ The curves below come from the data files that the benches write, in the runs th
    :width: 100%
 
    Transfer of the front end at x, the sampled CDS output, at the three corners (extracted core, frontend bench, CI
-   run of c366a19).
+   run of 240e08c).
 
 .. figure:: function_level.png
    :width: 100%
 
    Analog level of the whole converter at tt with the bench sensor, read as capacitance (extracted core, function
-   bench, CI run of c366a19).
+   bench, CI run of 240e08c).
 
 .. figure:: phase_margin.png
    :width: 100%
@@ -677,7 +686,7 @@ The curves below come from the data files that the benches write, in the runs th
 .. figure:: offset_histogram.png
    :width: 100%
 
-   Offset of the 30 mismatch samples (make mc on commit fe8a25e, extracted core). Dashed lines are mean ± 3σ, grey
+   Offset of the 30 mismatch samples (make mc on commit 240e08c, extracted core). Dashed lines are mean ± 3σ, grey
    lines the limits. The trip point is read halfway between two strobes of the bench's ramp, so the samples fall on
    its step.
 
@@ -685,12 +694,12 @@ The curves below come from the data files that the benches write, in the runs th
    :width: 100%
 
    The behavioural model replaying a 200 Hz sine of ±25 fF at tt: the level over the last two periods of the sine,
-   and the ones density of the bitstream over 64 cycles (model, model bench at tt in the CI run of c366a19).
+   and the ones density of the bitstream over 64 cycles (model, make model on commit 240e08c).
 
 .. figure:: replay_spectrum.png
    :width: 100%
 
-   Spectrum of the replayed level (model, model bench at tt in the CI run of c366a19).
+   Spectrum of the replayed level (model, make model on commit 240e08c).
 
 
 .. end generated: curves
@@ -708,7 +717,7 @@ wires itself, with no general router. Magic extracts the capacitance of the core
 the charge amplifier simulates that extracted netlist.
 
 The table below gives the capacitance that the extraction puts on each side, in fF, from ``signoff extract
-signoff/charge_amp.toml charge_amp`` on commit 46c09d8 (extracted layout). A net of one half is compared with its
+signoff/charge_amp.toml charge_amp`` on commit 240e08c (extracted layout). A net of one half is compared with its
 twin in the other (FN with FP, for example).
 
 .. list-table::
@@ -721,20 +730,20 @@ twin in the other (FN with FP, for example).
      - CAN
      - CAP
    * - VSS
-     - 41.68
-     - 41.63
-     - 50.01
-     - 49.91
+     - 43.49
+     - 43.44
+     - 51.82
+     - 51.71
    * - VDDA
-     - 27.61
-     - 27.62
-     - 36.12
-     - 36.12
+     - 28.14
+     - 28.14
+     - 36.72
+     - 36.72
    * - own output or virtual ground, across Cf
-     - 4.04
-     - 4.04
-     - 4.04
-     - 4.04
+     - 4.06
+     - 4.06
+     - 4.06
+     - 4.06
    * - OTA tail
      - 8.86
      - 8.86
@@ -743,21 +752,21 @@ twin in the other (FN with FP, for example).
    * - own folding node (FN, FP)
      - 2.51
      - 2.51
-     - 3.55
-     - 3.55
+     - 3.71
+     - 3.71
    * - own PMOS source node (PN, PP)
      - –
      - –
-     - 2.55
-     - 2.55
+     - 2.68
+     - 2.68
    * - NMOS cascode gate
      - 0.10
      - 0.10
      - 1.94
      - 1.94
    * - own CMFB switch node (SWP, SWN)
-     - 1.32
-     - 1.32
+     - 1.33
+     - 1.33
      - 0.08
      - 0.09
    * - CMC
@@ -766,25 +775,25 @@ twin in the other (FN with FP, for example).
      - 0.52
      - 0.52
    * - RSTB
-     - 0.79
-     - 0.79
-     - 1.45
-     - 1.45
+     - 0.78
+     - 0.78
+     - 1.67
+     - 1.67
    * - RST
-     - 0.89
-     - 0.89
-     - 1.39
-     - 1.39
+     - 0.77
+     - 0.77
+     - 1.44
+     - 1.44
    * - every net
-     - 95.46
-     - 95.42
-     - 106.02
-     - 105.91
+     - 97.67
+     - 97.63
+     - 109.01
+     - 108.91
 
 Every other net carries less than 0.6 fF to any of the four, and the two sides of each pair differ by less than
-1 % wherever a net carries more than 0.1 fF. The outputs couple 2.72 fF to each other and the virtual grounds
-3.58 fF. The junction areas of the extracted netlist are not symmetric (design failure 3.6), and the supply_step
-row is open for that reason.
+1 % wherever a net carries more than 0.1 fF. The outputs couple 2.73 fF to each other and the virtual grounds
+3.63 fF. The core measures 24,025 µm². The junction areas of the extracted netlist are not symmetric (design
+failure 3.6), and the supply_step row is open for that reason.
 
 .. begin generated: layout
 
@@ -811,13 +820,11 @@ The items below are open in the sign-off configuration, and CI prints them with 
 
    * - Item
      - Reason
-   * - function_cost
-     - the function deck costs 9.3 s of CPU a cycle at tt as the median of four pairs of hand runs (7.1 to 11.1 s), and 10.2, 12.0 and 10.8 s in the CI runs of c33fb41, ed008f9 and c366a19, against 10 s; attempts recorded in doc/simulation_cost.rst
-   * - ci_cost
-     - CI of commit c33fb41 took 124.8 CPU-minutes and 22.0 minutes of wall time, that of ed008f9, with the same benches, 141.3 and 27.7, and that of c366a19 131.2 and 24.5, against 120 and 30; the run of d4cb3ea took 91.2 and 17.1; CPU time on this machine varies by up to 40 %; attempts recorded in doc/simulation_cost.rst
    * - vcm_crossings
      - with an ideal bench IBIAS, VCM = IBIAS x rppd leaves 1.1 V +-10 % at res wcs and 125 C (1.233 V) and at res bcs and -40 C (0.981 V), crossings outside the sign-off corners (make crossings); the res corner alone spans +-10 %
    * - rppd_body_nets
      - tool: the extracted core holds four nets of about 5 fF to VSS at the bodies of the OTA's rppd pieces, which signoff ties off through 1e15 Ohm; whether they stand for the resistor bodies, which would then float in every bench, is not settled
+   * - letra:spec:supply_step
+     - tool: Magic leaves the second terminal of a transistor whose source and drain are one net without area, and ext2spice writes the net's whole n+ and p+ diffusion (one resistance class in the kit's Magic tech) on the first such terminal it reaches, the PMOS reset dummy on SP and CAN and the NMOS one on SN and CAP, so the mirror-symmetric core extracts with unequal junctions and the row reads 0.031 to 0.038 fF against 0.01 (CI run of 240e08c); the same decks with that terminal at its drawn 1.7 pm2 read 0.000013 to 0.000023 fF (hand run, design failure 3.6)
 
 .. end generated: pending

@@ -162,8 +162,8 @@ review. The findings below are faults in what was built, not in the plan.
      - degrades margin
      - The core is drawn mirror-symmetric about its vertical axis, each device of one half with its twin at the
        mirrored place, and SP/SN and CAP/CAN on mirrored tracks.
-     - supply_step row (at most 0.01 fF, every corner, extracted core); the extraction record of datasheet
-       section 7
+     - supply_step row (at most 0.01 fF, every corner, extracted core), open for the extraction's junction areas
+       of design failure 3.6; the extraction record of datasheet section 7
 
 5. Review of the changes after sign-off
 =======================================

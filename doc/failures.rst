@@ -108,19 +108,20 @@ phase B. On the first cut this moved the input common mode by 31 mV at fast_hot 
 one. The CMFB of the charge amplifier was then made a continuous-time block (cmfb_ct), two PMOS pairs comparing SP
 and SN with VCM, whose gates store no charge, so that an injection decayed. The specification asks for a
 switched-capacitor CMFB there, so the charge amplifier now takes cmfb_sc again with its own phases: its caps are
-refreshed from A3 to A4, while the reset holds the inputs, and stay on the loop from A4 to the next A3. No switch on
-CMC then moves between B1 and the x sample, and the charge that the reset switches release at B1 decays through the
-loop as it did with cmfb_ct. On the schematic the input common-mode change from the clamp opening to the x sample
-is 0.49, 0.93 and 1.53 mV at slow_cold, tt and fast_hot (parasitic bench, against 1.97 mV with cmfb_ct at
-fast_hot), and the common-mode loop keeps 88 to 89° of margin (ca_loop).
+refreshed from A3 to A4, while the reset holds the inputs, and stay on the loop from A4 to the next A3. No switch
+on CMC then moves between B1 and the x sample, and the charge that the reset switches release at B1 decays through
+the loop as it did with cmfb_ct. The input common-mode change from the clamp opening to the x sample is 0.66, 1.32
+and 2.79 mV at slow_cold, tt and fast_hot on the extracted core (parasitic bench, CI run of commit 240e08c),
+against 0.49, 0.93 and 1.53 mV on the schematic and 1.97 mV at fast_hot with cmfb_ct (CI run of c366a19), and the
+common-mode loop keeps 88.8 to 89.6° of margin (ca_loop, same run).
 
 1.13 Reset-switch charge at the end of the reset
 ------------------------------------------------
 
-With the continuous-time CMFB the reset switches' channel charge at B1 moved the input common mode by up to 19 mV
-at the clamp opening, which the loop then restored during phase B (a hand deck of the front end with ideal phase
-edges, fast_hot, 2 pF). Half-size dummies on both sides of each switch, on the opposite phase, cancel it to
-within 1 mV.
+With the continuous-time CMFB that the charge amplifier had then, the reset switches' channel charge at B1 moved
+the input common mode by up to 19 mV at the clamp opening, which the loop then restored during phase B (a hand deck
+of the front end with ideal phase edges, fast_hot, 2 pF). Half-size dummies on both sides of each switch, on the
+opposite phase, cancel it to within 1 mV.
 
 1.14 Sensor-drive edge at the clamp opening
 -------------------------------------------
@@ -173,11 +174,11 @@ a supply ramp in the function bench, whose start-up row holds this slew.
 1.19 CMFB refresh window at fast_hot
 ------------------------------------
 
-The fourth delay tap first took a section equal to the other two (rppd 0.5/54 µm and a 150 fF cmim). The refresh
-of the charge amplifier's CMFB then lasted only 1.56 ns at the switch gates at fast_hot (phases bench), against
-2.45 ns at tt, because A4 starts at the fast edge of the refresh shifter's complement while A3 ends at the slowest
-of four shifters, after the longer decode of RST. The third section's rppd is now 81 µm, which gives 2.92 ns from
-A3 to A4 at fast_hot and 4.08 ns at tt.
+The fourth delay tap first took a section equal to the other two (rppd 0.5/54 µm and a 150 fF cmim). The refresh of
+the charge amplifier's CMFB then lasted only 1.56 ns at the switch gates at fast_hot (phases bench), against 2.45
+ns at tt, because A4 starts at the fast edge of the refresh shifter's complement while A3 ends at the slowest of
+four shifters, after the longer decode of RST. The third section's rppd is now 81 µm, which gives 2.92 ns from A3
+to A4 at fast_hot and 4.08 ns at tt.
 
 2. Benches and the simulator
 ============================
@@ -395,13 +396,14 @@ to 1.4 fF each, and the capacitance across each Cf to 4.1 and 4.4 fF. In the sam
 ---------------------
 
 The core of note 3.4 placed its P and N halves side by side in the same order, so SP carried 105.9 fF of wiring and
-SN 119.0 fF, with 7.7 fF more from SN than from SP to VDDA. The core is now drawn mirror-symmetric: the script plans
-the half that holds SP and CAN and draws it a second time mirrored about the vertical axis with every net
+SN 119.0 fF, with 7.7 fF more from SN than from SP to VDDA. The core is now drawn mirror-symmetric: the script
+plans the half that holds SP and CAN and draws it a second time mirrored about the vertical axis with every net
 exchanged for its twin, and a net that changes sides crosses over on the axis. Two lessons of note 3.4 held in the
 mirrored cell as well. Without taps on both sides of each reset switch and dummy, the dummies added 0.7 fF across
 each Cf, and with the virtual grounds on the lower tracks of every channel and the outputs on the upper ones the
 capacitance across each Cf fell from 4.5 to 4.0 fF. The extracted SP and SN now differ by 0.11 % or less to each
-supply and by less than 1 % to every net that carries more than 0.1 fF (datasheet section 7). The core grew to 23,187 µm².
+supply and by less than 1 % to every net that carries more than 0.1 fF (datasheet section 7). The core grew to
+24,025 µm² with the shield of note 3.7.
 
 3.6 Junction area of the reset dummies
 --------------------------------------
@@ -412,11 +414,29 @@ whose source and drain are one net no area, and ext2spice then writes on the fir
 the whole diffusion area of the net, n+ and p+ together, which are one resistance class in the kit's Magic
 technology. On SP and CAN that is the PMOS dummy, whose junction is to the well on VDDA, and on SN and CAP the NMOS
 dummy, whose junction is to VSS: 7.6 pm² with 79 µm of edge on each virtual ground and 12.8 pm² with 152 µm on each
-output, on the other dummy 0. The drawing is mirror-symmetric, and the netlist is not. The same point decks run
-by hand on the same extracted netlists, with only the second terminal of the eight reset dummies set to its drawn
-1.7 pm² and 10.7 µm, read 0.000019 fF at tt, 0.000023 fF at slow_cold and 0.000013 fF at fast_hot, and x at 0 fF
-moved from −44 µV to −1 µV at tt. The row stays in signoff/pending as a fault of the extraction. Which dummy takes
-the area follows the order in which ext2spice reaches the devices, so the layout was not arranged to steer it.
+output, on the other dummy 0. The drawing is mirror-symmetric, and the netlist is not. The same point decks run by
+hand on the same extracted netlists, with only the second terminal of the eight reset dummies set to its drawn 1.7
+pm² and 10.7 µm, read 0.000019 fF at tt, 0.000023 fF at slow_cold and 0.000013 fF at fast_hot, and x at 0 fF moved
+from −44 µV to −1 µV at tt. The row stays in signoff/pending as a fault of the extraction. Which dummy takes the
+area follows the order in which ext2spice reaches the devices, so the layout was not arranged to steer it.
+
+3.7 Reset lines coupled to CMC
+------------------------------
+
+With the switched-capacitor CMFB, CMC floats in phase B like the virtual grounds, so a charge that reaches it at B1
+stays for the rest of phase B and the loop holds it as an input common-mode offset. On the first mirrored core the
+input common-mode change from the clamp opening to the x sample read 4.43 mV at fast_hot (2 pF, CI run of commit
+8314dd9), against 1.53 mV on the schematic. The extraction gave CMC 0.49 fF to RST and 0.18 fF to RSTB, and the
+virtual grounds 0.89 and 0.79 fF, so the reset edges at B1, which swing opposite ways, left a net charge on both.
+Hand runs of that point on the extracted netlist read 2.98 mV with CMC's two capacitors made equal, and 2.06 mV
+with the virtual grounds' made equal too and the outputs' 0.52 fF to CMC removed. Swapping RST and RSTB in the
+track order reversed the sign of both differences, so the lowest track of each channel, which couples to the row
+below, set it. That track is now a VSS shield: CMC couples 0.17 and 0.20 fF to RST and RSTB and each virtual ground
+0.77 and 0.78 fF, and the point reads 2.79 mV (signoff sim of the parasitic bench at fast_hot on commit 240e08c).
+Of what is left, 1.75 mV is the step at B1 that the loop has not yet taken back at the clamp opening, and 1.04 mV
+stays at the x sample against the phase-A level (the same point by hand, with the input common mode read every few
+tens of nanoseconds). Moving CMC beside the CMFB's switched-cap nodes and away from the folding nodes gave 3.13 mV
+instead, and sensing caps of twice the size 2.43 mV with the sensitivity moved by 0.3 %, so neither was kept.
 
 4. Model and logic
 ==================

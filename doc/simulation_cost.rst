@@ -8,8 +8,9 @@ letra-sense simulation cost
 The converter holds 301 PSP MOS instances in the netlist that the function bench simulates, with the logic
 running as its SystemVerilog through d_cosim. An array drawn with m counts once, since ngspice evaluates it once.
 The SPICE view of the logic's routed netlist (178 MOS in 28 kit cells, against 94 MOS for the hand netlist of
-kit cells that the first view replaced) is simulated only in the phases bench, whose three corners took 5.3 minutes of CPU in the CI run of commit c33fb41, against 3.6 minutes with
-the hand netlist in that of 590101c.
+kit cells that the first view replaced) is simulated only in the phases bench, whose three corners took 5.9 minutes
+of CPU in the CI run of commit 240e08c, 5.3 minutes with the 164-MOS view of three taps in that of c33fb41 and 3.6
+minutes with the hand netlist in that of 590101c.
 
 The table lists the MOS of each block.
 
@@ -100,8 +101,9 @@ Side by side, the deck as it is now took 64 to 77 % of the CPU of the earlier op
 function deck at tt took 16.5 minutes for its 93 µs, 11.0 s a cycle with the supply ramp and the reset left out (518
 time points a cycle, at the run's mean of 21.3 ms a point), and 10.2 s in that of c33fb41 (section 4); the CI run
 of commit 7d98c01 took 14.8 s a microsecond.
-The budget of 10 s is met by the median but not by every run, nor under CI's load, so the item stays in
-signoff/pending with these figures.
+The budget of 10 s was met by the median but not by every run, nor under CI's load. In the CI run of commit
+240e08c, with the fourth tap, its shifter and the switched-capacitor CMFB, the deck at tt took 8.8 s a cycle
+(section 4), within the budget, and the item left signoff/pending with that run.
 
 About 440 of the 504 time points of a cycle (610 of 680 with Gear) fall within 20 ns of the two clock edges, at
 steps of 10 to 20 ps through the shifter, switch and latch transitions. In a 12-cycle run with Gear and Sparse
@@ -167,19 +169,15 @@ frontend bench's ±50 fF points at 2 pF (6 of its 12 runs).
 4. CI run
 =========
 
-The CI run of commit c33fb41 (`.ci/run` in a clean clone, 8 cores), which holds the model bench, the logic and flow
-benches, the phases bench on the routed netlist and three planted faults, took 22.0 minutes of wall time and 124.8
-CPU-minutes (user and system time of `.ci/run` and all it started). The wall time is within 30 minutes, but the CPU
-time misses the budget of 120 CPU-minutes. The run of commit d4cb3ea, with the same benches and the node shunt of
-design failure 2.13 in the front-end points alone, took 17.1 minutes and 91.2 CPU-minutes, and the runs of
-590101c and 5bbaaec, before the model and the logic benches, took 111.7 and 117.0. CPU time varies between runs as
-section 2 gives, so the CPU budget is not shown met, and the item stays in signoff/pending. The last CI run, of
-commit ed008f9 with the same benches, took 27.7 minutes and 141.3 CPU-minutes, with the function deck at tt at
-12.0 s a cycle (22.9 ms a point), so the wall time, too, is close to its limit on a slow day of this machine. The CI run of commit c366a19, whose only changes since ed008f9
-are documents, took 24.5 minutes and 131.2 CPU-minutes, with the function deck at tt at 10.8 s a cycle. The table gives, for
-each bench of the run of commit c33fb41, the time of its runs added up, each run being one ngspice thread (or one
-Icarus or OpenSTA process), taken from the run folders' file times (a run's deck written to its log closed). The
-front-end points of the model bench are counted under model, with its six block decks a corner.
+The CI run of commit 240e08c (`.ci/run` in a clean clone with an empty HOME, 8 cores), which holds the function,
+frontend, parasitic, supply_step, offset, model, dac and phases benches, the small-signal benches, the logic and
+flow benches and four planted faults, took 19.0 minutes of wall time and 109.6 CPU-minutes (user and system time
+of `.ci/run` and all it started), within the budgets of 30 minutes and 120 CPU-minutes. Earlier runs with the
+benches of section 3 took 17.1 to 27.7 minutes and 91.2 to 141.3 CPU-minutes (commits d4cb3ea, c33fb41, ed008f9
+and c366a19), since CPU time varies between runs as section 2 gives. The table gives, for each bench of the run of
+commit 240e08c, the time of its runs added up, each run being one ngspice thread (or one Icarus or OpenSTA
+process), taken from the run folders' file times (a run's deck written to its log closed). The front-end points of
+the model bench are counted under model, with its six block decks a corner.
 
 .. list-table::
    :header-rows: 1
@@ -190,42 +188,46 @@ front-end points of the model bench are counted under model, with its six block 
      - Longest run (min)
    * - function
      - 3
-     - 46.7
-     - 16.1
+     - 39.3
+     - 13.3
    * - offset
      - 10
-     - 24.9
-     - 2.7
+     - 20.2
+     - 2.3
    * - frontend
      - 15
-     - 13.6
-     - 1.0
+     - 10.8
+     - 0.9
    * - parasitic
      - 12
-     - 8.9
-     - 0.9
+     - 7.9
+     - 0.8
    * - dac
      - 3
-     - 8.7
-     - 3.0
-   * - model
-     - 3
-     - 7.0
-     - 2.4
+     - 7.6
+     - 2.6
    * - phases
      - 3
-     - 5.3
-     - 1.8
+     - 5.9
+     - 2.2
+   * - model
+     - 21
+     - 4.5
+     - 0.7
+   * - supply_step
+     - 6
+     - 3.8
+     - 0.7
    * - ca_loop, cds_loop, int_loop, ota, bias, dac_sweep
      - 31
-     - 1.2
+     - 1.0
      - 0.1
    * - logic, flow
      - 2
      - under 0.1
      - under 0.1
 
-The function deck at tt took 917 s for its 93 µs in this run, 10.2 s a cycle with the supply ramp and the reset
-left out (522 time points a cycle at 19.5 ms a point). The flow itself (`make logic`, about 80 s on 2 cores) and
-the faults (213 s of wall time) come on top of the benches. On a machine of 2 cores the same work would take about
-an hour of wall time, inside CI's limit of 120 minutes.
+The function deck at tt took 796 s for its 93 µs in this run, 8.8 s a cycle with the supply ramp and the reset
+left out (594 time points a cycle at 14.9 ms a point). The flow itself (`make logic`) and the faults come on top of
+the benches. On a machine of 2 cores the same work would take about an hour of wall time, inside CI's limit of 120
+minutes.

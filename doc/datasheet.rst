@@ -826,5 +826,7 @@ The items below are open in the sign-off configuration, and CI prints them with 
      - tool: the extracted core holds four nets of about 5 fF to VSS at the bodies of the OTA's rppd pieces, which signoff ties off through 1e15 Ohm; whether they stand for the resistor bodies, which would then float in every bench, is not settled
    * - letra:spec:supply_step
      - tool: Magic leaves the second terminal of a transistor whose source and drain are one net without area, and ext2spice writes the net's whole n+ and p+ diffusion (one resistance class in the kit's Magic tech) on the first such terminal it reaches, the PMOS reset dummy on SP and CAN and the NMOS one on SN and CAP, so the mirror-symmetric core extracts with unequal junctions and the row reads 0.031 to 0.038 fF against 0.01 (CI run of 240e08c); the same decks with that terminal at its drawn 1.7 pm2 read 0.000013 to 0.000023 fF (hand run, design failure 3.6)
+   * - kit_device_limits
+     - the integrator's 20 pF a side is one cap_cmim of 13,340 um2 and the DAC's units and sweep cascodes have 48 to 50 um gates, against the kit's 5,625 um2 a MIM device and 10 um hv gates
 
 .. end generated: pending

@@ -17,11 +17,11 @@ vddd   vddd_src 0 pwl(0 0 0.5u {vddd})
 rvddd  vddd_src VDDD 0.5
 cdecd  VDDD 0 1n
 ibias  VDDA IBIAS pwl(0 0 0.5u 0 {tramp} 10u)
+rbias  VDDA IBIAS 10meg
 
 * VDDA step of vstep in the last phase B, between the clamp opening at 7.0 us
 * and the x sample at 7.5 us
 vstep  vdda_step 0 pwl(0 0 7.2u 0 7.201u {vstep})
-rbias  VDDA IBIAS 10meg
 
 * ------------------------------------------------------------------ clock and reset
 * RST_N rises between clock edges, 0.25 us before the clock.

@@ -36,13 +36,15 @@ xrpp   SP   RSTB CAN  VDDA sg13_hv_pmos w=10u l=0.45u ng=2 as=3p ad=3p ps=13u pd
 xrnn   SN   RST  CAP  VSS  sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=13u pd=13u
 xrpn   SN   RSTB CAP  VDDA sg13_hv_pmos w=10u l=0.45u ng=2 as=3p ad=3p ps=13u pd=13u
 
-* Half-size dummies on both sides of each switch take back the channel charge
-* that the switch releases at the end of the reset. The input common mode must
-* not move after the clamp opens, because the sensor sees Vs less that move.
-xdnp1  SP   RSTB SP   VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xdnp2  CAN  RSTB CAN  VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xdnn1  SN   RSTB SN   VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xdnn2  CAP  RSTB CAP  VSS  sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* Dummies on both sides of each switch take back the channel charge that the
+* switch releases at the end of the reset. The input common mode must not move
+* after the clamp opens, because the sensor sees Vs less that move. The NMOS
+* dummies are 6 um rather than half size, because the NMOS charge does not
+* split evenly between the virtual ground and the output.
+xdnp1  SP   RSTB SP   VSS  sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdnp2  CAN  RSTB CAN  VSS  sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdnn1  SN   RSTB SN   VSS  sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdnn2  CAP  RSTB CAP  VSS  sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xdpp1  SP   RST  SP   VDDA sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xdpp2  CAN  RST  CAN  VDDA sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xdpn1  SN   RST  SN   VDDA sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u

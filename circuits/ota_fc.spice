@@ -23,30 +23,30 @@ xmnb   CMREF CMREF VSS VSS sg13_hv_nmos w=5u   l=2u  ng=1 as=1.7p ad=1.7p ps=10.
 * ------------------------------------------------------------------------------
 
 * tail 140 uA
-xmt    TAIL VBP  VDDA VDDA sg13_hv_pmos w=105u l=1u  ng=6 as=32p ad=32p ps=115u pd=115u
+xmt    TAIL VBP  VDDA VDDA sg13_hv_pmos w=105u l=1u  ng=12 as=22.6p ad=20p ps=127.7u pd=109.6u
 
 * wide pair in moderate inversion for gm, bulk on the tail
 * to avoid body effect
-xm1    FN   INP  TAIL TAIL sg13_hv_pmos w=120u l=0.5u ng=8 as=36p ad=36p ps=134u pd=134u
-xm2    FP   INN  TAIL TAIL sg13_hv_pmos w=120u l=0.5u ng=8 as=36p ad=36p ps=134u pd=134u
+xm1    FN   INP  TAIL TAIL sg13_hv_pmos w=120u l=0.5u ng=16 as=25.1p ad=22.8p ps=141.7u pd=126.1u
+xm2    FP   INN  TAIL TAIL sg13_hv_pmos w=120u l=0.5u ng=16 as=25.1p ad=22.8p ps=141.7u pd=126.1u
 
 * ------------------------------------------------------------------------------
 * Folding branches
 * ------------------------------------------------------------------------------
 
 * NMOS sinks 110 uA each, gate driven by the CMFB
-xmn1   FN   CMC  VSS  VSS  sg13_hv_nmos w=56u  l=2u  ng=4 as=17p ad=17p ps=62u pd=62u
-xmn2   FP   CMC  VSS  VSS  sg13_hv_nmos w=56u  l=2u  ng=4 as=17p ad=17p ps=62u pd=62u
+xmn1   FN   CMC  VSS  VSS  sg13_hv_nmos w=56u  l=2u  ng=8 as=12.7p ad=10.6p ps=73.6u pd=59u
+xmn2   FP   CMC  VSS  VSS  sg13_hv_nmos w=56u  l=2u  ng=8 as=12.7p ad=10.6p ps=73.6u pd=59u
 
 * NMOS cascodes, long for output resistance and wide for a low saturation
 * voltage, because the output common mode falls to about 0.75 V in phase B
 * at fast_hot
-xmc1   OUTN VCN  FN   VSS  sg13_hv_nmos w=48u  l=1u  ng=4 as=14.4p ad=14.4p ps=56u pd=56u
-xmc2   OUTP VCN  FP   VSS  sg13_hv_nmos w=48u  l=1u  ng=4 as=14.4p ad=14.4p ps=56u pd=56u
+xmc1   OUTN VCN  FN   VSS  sg13_hv_nmos w=48u  l=1u  ng=6 as=11.5p ad=9.12p ps=66.9u pd=50.3u
+xmc2   OUTP VCN  FP   VSS  sg13_hv_nmos w=48u  l=1u  ng=6 as=11.5p ad=9.12p ps=66.9u pd=50.3u
 
 * PMOS sources 40 uA each, long for output resistance at 125 C
-xmp1   PN   VBP  VDDA VDDA sg13_hv_pmos w=45u  l=1.5u ng=4 as=13.5p ad=13.5p ps=54u pd=54u
-xmp2   PP   VBP  VDDA VDDA sg13_hv_pmos w=45u  l=1.5u ng=4 as=13.5p ad=13.5p ps=54u pd=54u
+xmp1   PN   VBP  VDDA VDDA sg13_hv_pmos w=45u  l=1.5u ng=6 as=10.8p ad=8.55p ps=62.9u pd=47.3u
+xmp2   PP   VBP  VDDA VDDA sg13_hv_pmos w=45u  l=1.5u ng=6 as=10.8p ad=8.55p ps=62.9u pd=47.3u
 
 * PMOS cascodes
 xmq1   OUTN IB   PN   VDDA sg13_hv_pmos w=15u  l=0.5u ng=2 as=4.5p ad=4.5p ps=19u pd=19u

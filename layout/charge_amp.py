@@ -369,9 +369,9 @@ class Gap(Item):
 
 
 class InputPair(Item):
-    """Left half of the PMOS pair, two-finger units A B B A from the outer
-    dummy to the axis, so that the whole row reads ABBABAAB. Drains and the
-    tail bar lie below the Activ, the gates above."""
+    """Left half of the PMOS pair, units of an even number of fingers A B B A
+    from the outer dummy to the axis, so that the whole row reads ABBABAAB.
+    Drains and the tail bar lie below the Activ, the gates above."""
 
     ORDER = "ABBA"
 
@@ -379,12 +379,15 @@ class InputPair(Item):
         self.devices = {"A": first, "B": second}
         if (first["w"], first["l"], first["ng"]) != (second["w"], second["l"], second["ng"]):
             raise SystemExit("charge_amp.py: the input pair devices differ")
-        if first["ng"] != 2 * len(self.ORDER):
-            raise SystemExit(f"charge_amp.py: the input pair is drawn for ng={2 * len(self.ORDER)} a side")
+        self.per_unit = first["ng"] // len(self.ORDER)
+        if first["ng"] != self.per_unit * len(self.ORDER) or self.per_unit % 2:
+            raise SystemExit(f"charge_amp.py: the input pair needs an even number of fingers a unit, "
+                             f"{len(self.ORDER)} units a side")
+        self.fingers = first["ng"]
         self.finger = first["w"] / first["ng"]
         self.l = first["l"]
         self.pitch = snap(self.l + 0.38)
-        self.unit = {"w": f"{2 * self.finger:g}u", "l": f"{self.l:g}u", "ng": "2"}
+        self.unit = {"w": f"{self.per_unit * self.finger:g}u", "l": f"{self.l:g}u", "ng": str(self.per_unit)}
         self.dummy = {"w": f"{self.finger:g}u", "l": f"{self.l:g}u", "ng": "1"}
         self.tail = first["pins"][2]
         if second["pins"][2] != self.tail or first["pins"][3] != self.tail:
@@ -394,7 +397,7 @@ class InputPair(Item):
         self.axis = True
         self.height = self.finger
         self.lead = 1.0 + TAP_GAP + self.pitch         # tap, then the outer dummy
-        self.extent = self.lead + 0.15 + 2 * len(self.ORDER) * self.pitch
+        self.extent = self.lead + 0.15 + self.fingers * self.pitch
         self.width = self.extent
         self.above = 2.80                               # gate joins above the row
 
@@ -402,19 +405,19 @@ class InputPair(Item):
         pins = []
         top = y + self.finger
         origin = x + self.lead
-        strips = [origin + 0.15 + j * self.pitch for j in range(2 * len(self.ORDER) + 1)]
-        fingers = [origin + 0.34 + j * self.pitch for j in range(2 * len(self.ORDER))]
+        strips = [origin + 0.15 + j * self.pitch for j in range(self.fingers + 1)]
+        fingers = [origin + 0.34 + j * self.pitch for j in range(self.fingers)]
         bar = (y - 0.80, y - 0.40)
 
         # outer dummy and units, neighbours sharing a source strip
         canvas.pcell("pmosHV", self.dummy, origin - self.pitch, y)
         for k in range(len(self.ORDER)):
-            canvas.pcell("pmosHV", self.unit, origin + 2 * k * self.pitch, y)
+            canvas.pcell("pmosHV", self.unit, origin + self.per_unit * k * self.pitch, y)
 
         # drains down across the tail bar, sources into it
         for j, sx in enumerate(strips):
             if j % 2:
-                net = self.devices[self.ORDER[j // 2]]["pins"][0]
+                net = self.devices[self.ORDER[j // self.per_unit]]["pins"][0]
                 canvas.box("Metal1", sx - PAD / 2, y, sx + PAD / 2, y + 0.5)
                 pins.append(Pin(sx, y + 0.25, net, "down"))
             else:
@@ -432,12 +435,14 @@ class InputPair(Item):
         # one poly bar and contact a unit, above the Activ
         contacts = {"A": [], "B": []}
         for k, side in enumerate(self.ORDER):
-            left, right = fingers[2 * k], fingers[2 * k + 1] + self.l
-            canvas.box("GatPoly", left, top, left + self.l, top + 0.44)
-            canvas.box("GatPoly", right - self.l, top, right, top + 0.44)
+            unit = fingers[self.per_unit * k:self.per_unit * (k + 1)]
+            for finger in unit:
+                canvas.box("GatPoly", finger, top, finger + self.l, top + 0.44)
+            left, right = unit[0], unit[-1] + self.l
             canvas.box("GatPoly", left, top + 0.40, right, top + 0.85)
-            gate_contact(canvas, strips[2 * k + 1], top + 0.625, self.devices[side]["pins"][1], "up")
-            contacts[side].append(strips[2 * k + 1])
+            middle = strips[self.per_unit * k + self.per_unit // 2]
+            gate_contact(canvas, middle, top + 0.625, self.devices[side]["pins"][1], "up")
+            contacts[side].append(middle)
 
         # outer dummy gate tied to its outer strip, which is the tail
         finger = origin - self.pitch + 0.34

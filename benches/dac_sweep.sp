@@ -6,6 +6,10 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
+* The operating point needs the 1 TOhm shunt on every node. Without it, 2 of 10
+* mismatch samples at slow_cold settled on a false point. The shunt lowers the
+* sweep current by about 0.13 %, through the inner nodes of the stacks on its
+* path.
 .options method=gear gmin=1e-15 rshunt=1e12
 
 * ==============================================================================

@@ -6,7 +6,7 @@
 * from six operating points: DEC high and low at y = 0 and +-150 mV. The
 * switching charge of a DEC edge is therefore left out.
 
-.options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15 rshunt=1e12
+.options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15
 .param dec=1 ydiff=0
 
 * ------------------------------------------------------------------ supplies and bias

@@ -36,10 +36,10 @@ rclk   clk_src  clk  100
 vrst   rst_src  0    pwl(0 0 10u 0 10.001u {vddd})
 rrst   rst_src  rst_n 100
 
-* Decisions 1 1 0 1 1 0 from 9.8 us on, each set 50 ns after CLK falls. The
-* first arrives while reset is asserted and must not reach BITS.
-vdec   dec_src  0    pwl(0 0 9.80u 0 9.801u {vdd} 11.80u {vdd} 11.801u 0 12.80u 0 12.801u {vdd}
-+                        14.80u {vdd} 14.801u 0)
+* Decisions change 50 ns after CLK falls. Three 1s arrive while reset is
+* asserted and must not reach BITS, then 1 1 0 0 1 follow the release, so both
+* transitions and both repeats are registered.
+vdec   dec_src  0    pwl(0 0 7.80u 0 7.801u {vdd} 12.80u {vdd} 12.801u 0 14.80u 0 14.801u {vdd})
 rdec   dec_src  dec  1k
 
 * ------------------------------------------------------------------------------
@@ -82,7 +82,7 @@ xl14 trf   0 cap_cmim w=14.14u l=14.14u
 * BITS into one kit gate
 xlbits bits_load bits vddd 0 sg13g2_inv_1
 
-.save v(vdda) v(vddd) v(bits) v(rst) v(rstb) v(clp) v(clpb) v(stm) v(stmb)
+.save v(vdda) v(vddd) v(clk) v(d1) v(d2) v(bits) v(rst) v(rstb) v(clp) v(clpb) v(stm) v(stmb)
 +     v(smp) v(smpb) v(hld) v(hldb) v(rfs) v(trf) v(init) v(dec) v(decl) i(vlogic)
 .tran 20n 15.5u
 
@@ -230,24 +230,77 @@ let rfs_trf_sep_ns = pair_min * 1e9
 print gap_min_ns smp_hld_gap_ns gap_a12_ns gap_a23_ns gap_a34_ns gap_b12_ns gap_b23_ns
 print refresh_ns transfer_ns rfs_trf_sep_ns rfs_b_max_v
 
-* BITS one cycle after each decision, and held at 0 in reset
-meas tran bits0 find v(bits) at=10.45u
-meas tran bits1 find v(bits) at=11.45u
-meas tran bits2 find v(bits) at=12.45u
-meas tran bits3 find v(bits) at=13.45u
-meas tran bits4 find v(bits) at=14.45u
-meas tran bits5 find v(bits) at=15.45u
-compose bits_seen values ($&bits0) ($&bits1) ($&bits2) ($&bits3) ($&bits4) ($&bits5)
-let bits_seen = bits_seen gt vl
-compose bits_want values 0 1 0 1 1 0
-let bits_ok = vecmin(bits_seen eq bits_want)
-print bits_ok
+* BITS against every decision after reset
+* BITS is registered on the D1 tap, so it must hold each decision from the D2
+* rise to the next CLK rise, within a tenth of VDDD of its rail. A register on
+* a later tap leaves the old value at D2 and fails.
+let bits_low = v(vddd)[length(v(vddd)) - 1] * 0.1
+let bits_high = v(vddd)[length(v(vddd)) - 1] * 0.9
+compose bits_want values 1 1 0 0 1
+let bits_ok = 1
+let clk_d1_max = 0
+let clk_bits_rise = 0
+let clk_bits_fall = 0
+let bits_last = 0
+let k = 0
+while k < 5
+  let ta = 10.95e-6 + k * 1e-6
+  meas tran clk_r when v(clk)=$&vl rise=1 td=$&ta
+  meas tran d2_r  when v(d2)=$&vl  rise=1 td=$&ta
+  let tnext = clk_r + 1e-6
+  compose set values ($&tnext) 15.49e-6
+  let tend = vecmin(set)
+  meas tran bits_min min v(bits) from=$&d2_r to=$&tend
+  meas tran bits_max max v(bits) from=$&d2_r to=$&tend
+
+  let want = bits_want[k]
+  if want > 0.5
+    if bits_min < bits_high
+      let bits_ok = 0
+    end
+  else
+    if bits_max > bits_low
+      let bits_ok = 0
+    end
+  end
+
+  * Delays are taken as trig and targ pairs, since a time read by when keeps
+  * only seven digits, 10 ps this late in the run.
+  meas tran delay trig v(clk) val=$&vl rise=1 td=$&ta targ v(d1) val=$&vl rise=1 td=$&ta
+  compose set values ($&clk_d1_max) ($&delay)
+  let clk_d1_max = vecmax(set)
+
+  * CLK to the BITS edge, where the decision changes
+  if want > bits_last
+    meas tran delay trig v(clk) val=$&vl rise=1 td=$&ta targ v(bits) val=$&vl rise=1 td=$&ta
+    compose set values ($&clk_bits_rise) ($&delay)
+    let clk_bits_rise = vecmax(set)
+  end
+  if want < bits_last
+    meas tran delay trig v(clk) val=$&vl rise=1 td=$&ta targ v(bits) val=$&vl fall=1 td=$&ta
+    compose set values ($&clk_bits_fall) ($&delay)
+    let clk_bits_fall = vecmax(set)
+  end
+  let bits_last = want
+  let k = k + 1
+end
+
+* held at 0 from the end of the supply ramp to the first registering edge
+meas tran bits_reset max v(bits) from=5u to=11.2u
+if bits_reset > bits_low
+  let bits_ok = 0
+end
+
+let clk_d1_ns = clk_d1_max * 1e9
+let clk_bits_rise_ns = clk_bits_rise * 1e9
+let clk_bits_fall_ns = clk_bits_fall * 1e9
+print bits_ok clk_d1_ns clk_bits_rise_ns clk_bits_fall_ns
 
 * decision through level_down
-meas tran dec_r  when v(dec)=$&vh  rise=1 td=12.7u
-meas tran decl_r when v(decl)=$&vl rise=1 td=12.7u
-meas tran dec_f  when v(dec)=$&vh  fall=1 td=11.7u
-meas tran decl_f when v(decl)=$&vl fall=1 td=11.7u
+meas tran dec_r  when v(dec)=$&vh  rise=1 td=14.7u
+meas tran decl_r when v(decl)=$&vl rise=1 td=14.7u
+meas tran dec_f  when v(dec)=$&vh  fall=1 td=12.7u
+meas tran decl_f when v(decl)=$&vl fall=1 td=12.7u
 let decl_delay_ns = (decl_r - dec_r) * 1e9
 let decl_fall_ns = (decl_f - dec_f) * 1e9
 compose set values ($&decl_delay_ns) ($&decl_fall_ns)

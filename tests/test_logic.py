@@ -126,3 +126,43 @@ def test_views_share_the_port_order():
     header = re.search(r"module\s+phase_logic\s*\((.*?)\);", (ROOT / "rtl" / "phase_logic.sv").read_text(), re.S)
     rtl_ports = re.findall(r"\b(?:input|output)\s+(?:wire|logic)\s+(\w+)", header.group(1))
     assert sorted(rtl_ports + ["VDD", "VSS"]) == sorted(name for name, _ in spice_view.PORTS)
+
+
+# ------------------------------------------------------------------ output cells
+OUTPUTS = ["RSTL", "CLPL", "STML", "SMPL", "HLDL", "RFSL", "INITL", "BITS"]
+
+
+def drivers_and_loads(path, name):
+    """{net: [cells]} for every instance output and {net: fF} for every capacitor to VSS."""
+    text = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", path.read_text(), re.M | re.S | re.I).group(0)
+    text = re.sub(r"\n\+", " ", text)
+    drivers, loads = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0] in "xX":
+            drivers.setdefault(words[1], []).append(words[-1])
+        if words[0][0] in "cC" and words[2] == "VSS":
+            loads[words[1]] = float(words[3].rstrip("f"))
+    return drivers, loads
+
+
+def test_cosimulated_outputs_are_the_routed_cells():
+    routed, routed_loads = drivers_and_loads(ROOT / "circuits" / "phases.spice", "phases")
+    cosim, cosim_loads = drivers_and_loads(ROOT / "benches" / "phase_logic.inc", "phase_logic")
+    for pin in OUTPUTS:
+        assert len(routed.get(pin, [])) == 1, f"{pin} has no single driver in the routed netlist"
+        assert cosim.get(pin) == routed[pin], f"{pin} is driven by {cosim.get(pin)}, routed by {routed[pin]}"
+        assert cosim_loads.get(pin) == pytest.approx(routed_loads[pin], abs=1e-3), f"{pin} wire load differs"
+
+
+def test_no_bridge_drives_a_pin():
+    text = re.sub(r"\n\+", " ", (ROOT / "benches" / "phase_logic.inc").read_text())
+    ports = set(subckt_ports(ROOT / "benches" / "phase_logic.inc", "phase_logic"))
+    models = set(re.findall(r"^\.model\s+(\S+)\s+dac_bridge\b", text, re.M))
+    driven = [outputs.split() for outputs, model in re.findall(r"^a\S*\s+\[[^]]*\]\s+\[([^]]*)\]\s+(\S+)", text, re.M)
+              if model in models]
+    assert driven, "no output bridge found"
+    for outputs in driven:
+        assert not ports & set(outputs), f"a bridge drives {sorted(ports & set(outputs))}"

@@ -164,12 +164,39 @@ review. The findings below are faults in what was built, not in the plan.
        mirrored place, and SP/SN and CAP/CAN on mirrored tracks.
      - supply_step row (at most 0.01 fF, every corner, extracted core), open for the extraction's junction areas
        of design failure 3.6; the extraction record of datasheet section 7
+   * - S4
+     - The integrator's 20 pF a side was one cap_cmim of 13,340 µm², against the 5,625 µm² that the kit's DRC
+       allows a device, and the DAC's array and sweep units and its sweep cascodes had gates of 48 to 50 µm,
+       against the kit's 10 µm, beyond the range in which the model's mismatch scaling is characterised. Five
+       OTA devices had fingers wider than the kit's 10 µm.
+     - cannot be drawn; DAC mismatch outside the model's range
+     - Each integrator side is four cap_cmim units, placed as a common-centroid array in the netlist. Every DAC
+       gate longer than 10 µm is a series stack of 10 µm devices of the same area, each its own instance. Wide
+       devices are drawn with more fingers. The ranges are listed in doc/kit_devices.rst.
+     - kit-device test in pytest over every circuit file; dac, dac_sweep_mismatch, int_loop, function and model
+       rows; make mc
+   * - S5
+     - The co-simulation bridges drove the level shifters with ideal 150 ps edges, an ideal element between blocks,
+       and BITS was never judged on transistors (the phases bench printed bits_ok, and no row read it).
+     - departs from the bench rules of the specification
+     - Each output bridge drives the kit buffer that the flow's netlist has at that output (sg13g2_buf_1), and the
+       buffer drives the shifter, whose input inverter it replaces. A row holds the registered BITS against the
+       decision in every cycle of the phases bench.
+     - bits row and the phase-gap rows (phases bench, flow netlist, every corner); function deck
+   * - S6
+     - The whole converter at slow_cold with a sensor value other than +50 fF stopped with 'timestep too small' at
+       1.1 µs, in the supply ramp, where the comparator's SR latch regenerated as VDDA passed 1.2 V. The 1 TΩ node
+       shunt carried only the values that CI runs (1 of 8 slow_cold values stopped).
+     - breaks the function at some inputs
+     - SEE_S6_FIX
+     - make corners, 15 runs (five values off the DAC-step lattice, three corners) in doc/corners.rst; function,
+       frontend, parasitic, supply_step and offset benches without the shunt
 
 5. Review of the changes after sign-off
 =======================================
 
-The changes to the charge amplifier's CMFB and its phases were reviewed by hand calculation before they were
-built.
+The changes after sign-off (the charge amplifier's CMFB and its phases, the kit device limits, the kit buffers
+ahead of the shifters and the simulation cost) were reviewed by hand calculation before they were built.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +216,11 @@ built.
      - A fourth tap D4 (one more RC section of the delay line) and one more level shifter. The refresh runs from
        A3 to A4 and the transfer from A4 to the next A3, so no switch on CMC toggles between B1 and the x sample.
      - input_cm_change row at every corner at 2 and 5 pF; phase_gaps row with the A3 to A4 gap (phases bench)
+
+   * - R13
+     - The kit buffers, the gate stacks and later rows add about 43 CPU-minutes to a CI of 125 to 141.
+     - breaks CI
+     - The shifters take their complement from the kit buffers that now feed them, so each loses its own input
+       inverter, and the function deck is cut to the cycles that start-up and the 64-cycle average need, while
+       `make sim` runs the 100 cycles of the specification.
+     - CI's CPU and wall time with the MOS count and the function deck's CPU a cycle, in doc/simulation_cost.rst

@@ -180,6 +180,30 @@ ns at tt, because A4 starts at the fast edge of the refresh shifter's complement
 four shifters, after the longer decode of RST. The third section's rppd is now 81 µm, which gives 2.92 ns from A3
 to A4 at fast_hot and 4.08 ns at tt.
 
+1.20 Stacked DAC units moved the bias balance
+---------------------------------------------
+
+Once the DAC's 50 µm units and 48 µm sweep cascodes were stacks of five 10 µm and 9.6 µm devices, dac_step_match
+read 0.0711 % at slow_cold against 0.05 %, the leak at tt fell from 44.6 to 15.1 GΩ and the step rose from 25.05
+to 26.07 mV (dac bench, schematic). With the same width and total length, a PMOS stack carries 3.5 to 4.7 % more
+current than one 50 µm gate at the same bias, and the NMOS stack needs CMT about 5 mV higher for the same current,
+so the CMT level that the integrator's diode sets during INIT sat 1.6 to 4.7 mV below the balance point and the
+common-mode loop was still settling when the step match was taken. The reference diode xmpd (and xmpm with it) is
+4.5 % wider, which brings the units back to 7.8 nA, and a 0.9 kΩ rppd under the CMT diode lifts CMT at INIT by
+about 1.5 mV. The step match now reads 0.0028, 0.024 and 0.022 % and the leak 30.8, 10.1 and 9.2 GΩ at tt,
+slow_cold and fast_hot (dac bench, schematic, hand runs of the stacked netlist).
+
+1.21 Common-gate pull-down of the shifter
+-----------------------------------------
+
+The shifters now take their complement from the kit buffer that drives them: the N2 pull-down is common-gate, gate
+on VDDD and source on IN, so the buffer's output stage sinks it while IN is low. At the old 3 µm its falling edge at
+1.08 V of VDDD against 3.6 V (ss, −40 °C) took 3.25 ns against 1.62 ns with the input inverter, and the lowest VDDD
+that still switched it rose from about 0.88 to 0.95 V, since the source sits about 0.1 V up on the buffer's NMOS
+with body effect on top. The common-gate device is 8 µm and the latch PMOS are at the minimum 0.3/1 µm. The fall is
+1.80 ns at that condition, the shifter switches down to 0.9 V of VDDD at ss and sf at −40 and 125 °C, and the rise
+stays the slower edge (hand decks of the shifter; phases bench at the three corners).
+
 2. Benches and the simulator
 ============================
 
@@ -347,6 +371,30 @@ it, so an overlap of two phase edges merged into its neighbour and could not sho
 substituted there is now in parentheses. The gaps of the earlier runs were all positive, and their figures did not
 move.
 
+2.16 Point decks without the output buffers
+-------------------------------------------
+
+With the kit buffers inside phase_logic.inc, every front-end point stopped at once with "unknown subckt
+sg13g2_buf_1". A command bench gets the netlists of its listed blocks and the kit cells that they use, and no listed
+block uses sg13g2_buf_1. phase_logic.inc includes the kit's cell library itself, and the points then ran to their
+end.
+
+2.17 BITS delays on a 10 ps grid
+--------------------------------
+
+The CLK to D1 delay first read exactly 0.2000 ns at tt. A `meas when` result keeps seven significant digits, which
+is 10 ps at 11 µs into the run. The BITS delays are measured as trig and targ pairs instead (0.2028 ns).
+
+2.18 Operating points of the DAC benches without the node shunt
+---------------------------------------------------------------
+
+Without the 1 TΩ shunt, gmin and source stepping fail in the dac deck at every corner, in the integrator-loop deck
+at tt and in 2 of 10 mismatch samples of dac_sweep at slow_cold. The dac deck then starts from ngspice's transient
+operating point and gives the same figures, so it runs without the shunt, and so does the model's DAC deck, whose
+six operating points converge at every corner. int_loop and dac_sweep keep the shunt, because the points that they
+reach without it are false: a loop gain of −134 dB, and a sweep current of −58.8 nA (−1113 %). In dac_sweep the
+shunt lowers the sweep current by about 0.13 %. Why the stepping fails has not been traced.
+
 3. Layout
 =========
 
@@ -437,6 +485,23 @@ Of what is left, 1.75 mV is the step at B1 that the loop has not yet taken back 
 stays at the x sample against the phase-A level (the same point by hand, with the input common mode read every few
 tens of nanoseconds). Moving CMC beside the CMFB's switched-cap nodes and away from the folding nodes gave 3.13 mV
 instead, and sensing caps of twice the size 2.43 mV with the sensitivity moved by 0.3 %, so neither was kept.
+
+3.8 OTA fingers within the kit's width
+--------------------------------------
+
+Five ota_fc devices had fingers of 11.25 to 17.5 µm, beyond the 10 µm finger width of the kit's PCells. They now
+have more fingers at the same width and length (the tail 12, the input pair 16 a side, drawn as four-finger units
+in the same ABBABAAB row, the sinks 8, the cascodes and sources 6). The OTA keeps 74.0 to 77.5 dB and 53.8 to 70.3
+MHz (ota bench, three corners), LVS and DRC pass, and the core is 23,364 µm² instead of 24,025. The input
+common-mode change at fast_hot and 2 pF then read 3.23 mV on the extracted core, over the 3 mV row (parasitic bench
+at fast_hot), against 1.55 mV on the schematic. A trace of that point shows that the row is set in the first 5 ns
+after the reset opens: the reset switches' charge lifts the input common mode by about 4 mV before the clamp opens,
+and the clamp's edge then kicks it down through the sensor drive, so the value at the clamp opening moves with
+small changes of the core. Hand runs of the point on the extracted netlist moved it by under 0.03 mV with the
+couplings to RST and RSTB, to RFS and TRF or to the tail removed, and by 0.07 mV with the dummies' junctions at their
+drawn areas, but with the NMOS reset dummies 4, 5, 6, 6.5 and 7 µm wide it read 4.42, 3.23, 1.59, 1.00 and 0.12
+mV. The NMOS dummies are now 6 µm, and the row reads 0.42, −1.08 and 1.88 mV at tt, slow_cold and fast_hot
+(parasitic bench, extracted core, hand-run signoff sim on commit b1509a5).
 
 4. Model and logic
 ==================

@@ -141,7 +141,11 @@ The top level `letra` (circuits/letra.spice) has these ports.
 | SDRV         | out       | VDDA   | Sensor common electrode, switched between VSS and VS            |
 | SP, SN       | inout     | VDDA   | Sensor plates C+ and C−, charge-amplifier virtual grounds       |
 | AOUTP, AOUTN | out       | VDDA   | Integrator nodes, analog level; at most 2 pF of capacitive load |
-| BITS         | out       | VDDD   | Bitstream, one decision per cycle, registered on CLK rising     |
+| BITS         | out       | VDDD   | Bitstream, one decision per cycle, registered at A1 (below)     |
+
+BITS is registered on the rising edge of the first delay-line tap (A1), not on CLK itself. It takes the decision of
+the phase B before, and stays 0 while RST_N is low. On the routed logic BITS changes 0.44 to 1.06 ns after CLK
+rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench, BITS_RUN).
 
 ## 4. Contents
 

@@ -48,11 +48,20 @@ $(PIP_STAMP): requirements.txt
 	@touch $@
 
 # ------------------------------------------------------------------ simulation
+# The whole converter for 100 cycles. CDIFF sets C+ - C- in fF (the bench
+# sensor, +50 fF, when unset). The rows hold at the bench sensor alone, so the
+# run goes on past a missed row and prints the verdicts; a run that stops or
+# gives no level fails the target. The sensitivity is printed where CDIFF is
+# not 0.
+SIM_CYCLES := 100
+
 sim: install layout
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER) --out build/sim-$(CORNER) > build/sim-$(CORNER).log 2>&1 \
+	-$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER) --at cycles=$(SIM_CYCLES) $(if $(CDIFF),--at cdiff=$(CDIFF)f) \
+	    --out build/sim-$(CORNER) > build/sim-$(CORNER).log 2>&1
+	@grep '^row ' build/sim-$(CORNER).log || true
+	@$(PYTHON) -m letra.record sim build/sim-$(CORNER).log level_mv level_ff 'sensitivity_mv_ff?' ideal_mv_ff \
 	    || { tail -20 build/sim-$(CORNER).log; exit 1; }
-	@$(PYTHON) -m letra.record sim build/sim-$(CORNER).log level_mv level_ff sensitivity_mv_ff ideal_mv_ff
 
 # ------------------------------------------------------------------ tests
 test: pytest signoff
@@ -68,11 +77,31 @@ signoff: install layout logic
 	@cat signoff/pending
 
 # ------------------------------------------------------------------ recorded sweeps
-corners: rtl layout
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# The whole converter at five points across +-50 fF, none a multiple of the
+# 8.3 fF step, at every corner. Each point misses the rows of the bench sensor
+# by design, so the run goes on past them. The record lists every run that
+# stopped or gave no level, and the target fails after writing it.
+# CORNERS_RUN, CORNERS_FF, CORNERS_AT (more --at settings) and CORNERS_DOC
+# narrow a trial run.
+CORNERS_FF  ?= -43.7 -17.9 4.6 21.3 46.2
+CORNERS_RUN ?= $(CORNERS)
+CORNERS_AT  ?=
+CORNERS_DOC ?= doc/corners.rst
+JOBS        ?= 5
+CORNERS_SIM  = $(SIGNOFF) sim $(CONFIG) function --corner $(subst $(space),$(comma),$(strip $(CORNERS_RUN))) \
+               --at cdiff=$(subst $(space),$(comma),$(strip $(CORNERS_FF:%=%f))) $(CORNERS_AT) -j $(JOBS) --out build/corners
+
+corners: install layout
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) frontend function --out build/corners > build/corners.log 2>&1 \
-	    || { tail -20 build/corners.log; exit 1; }
-	$(PYTHON) -m letra.record corners build/corners.log doc/corners.rst
+	git describe --always --dirty > build/corners.commit
+	-$(CORNERS_SIM) > build/corners.log 2>&1
+	$(PYTHON) -m letra.record corners build/corners/spec/values.csv build/corners.log $(CORNERS_DOC) \
+	    "$$(cat build/corners.commit)" "$(strip $(CORNERS_SIM))" $(subst $(space),$(comma),$(strip $(CORNERS_RUN))) \
+	    $(CORNERS_FF)
 
 mc: rtl layout
 	@mkdir -p build
@@ -91,9 +120,6 @@ crossings: rtl
 # neighbours land on opposite phases of the lattice residual. A point off the
 # bench sensor misses function_tt, so the run goes on past it.
 LINEARITY_FF := -47 -22.9 1.2 25.3 49.4
-comma := ,
-empty :=
-space := $(empty) $(empty)
 
 linearity: install layout
 	@mkdir -p build

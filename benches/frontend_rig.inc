@@ -6,7 +6,12 @@
 * logic, y, and the parameters vdd, vddd, cdiff, cpar and vstep.
 
 .param vs=1.5 csensor=1p
-.param tramp=2u trelease=3.25u period=1u
+* RST_N must stay low 5 us after the supplies settle. The release is the first
+* point after that which lies between clock edges, 0.25 us before a CLK rise.
+* x is sampled at the CLK rise four cycles after the release, with the clamp
+* opening (B2) half a period before it.
+.param tramp=2u trelease={tramp+5.25u} period=1u
+.param tsample={trelease+4.25*period} topen={tsample-period/2}
 
 * ------------------------------------------------------------------ supplies
 * VDDD first, then VDDA and VS, so the shifters never see a floating input
@@ -19,13 +24,15 @@ cdecd  VDDD 0 1n
 ibias  VDDA IBIAS pwl(0 0 0.5u 0 {tramp} 10u)
 rbias  VDDA IBIAS 10meg
 
-* VDDA step of vstep in the last phase B, between the clamp opening at 7.0 us
-* and the x sample at 7.5 us
-vstep  vdda_step 0 pwl(0 0 7.2u 0 7.201u {vstep})
+* VDDA step of vstep in the last phase B, between the clamp opening and the x
+* sample
+vstep  vdda_step 0 pwl(0 0 {topen+0.2u} 0 {topen+0.201u} {vstep})
 
 * ------------------------------------------------------------------ clock and reset
-* RST_N rises between clock edges, 0.25 us before the clock.
-vclk   clk_src 0 pulse(0 {vddd} {tramp+0.5u} 1n 1n {period/2-1n} {period})
+* The clock starts 0.75 us before the release, as it did when the release
+* followed the ramp at once, so the rest of the reset holds no clock edge,
+* where the time points of a cycle fall.
+vclk   clk_src 0 pulse(0 {vddd} {trelease-0.75u} 1n 1n {period/2-1n} {period})
 rclk   clk_src CLK 100
 vrstn  rstn_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vddd})
 rrstn  rstn_src RST_N 100

@@ -1,4 +1,4 @@
-letra-sense function: whole converter, 86 cycles at the bench sensor
+letra-sense function: whole converter from a supply ramp at the bench sensor
 * ==============================================================================
 * function.sp  whole converter at the bench sensor
 * ==============================================================================
@@ -27,9 +27,11 @@ letra-sense function: whole converter, 86 cycles at the bench sensor
 .param vdd=3.3 vddd=1.2
 .param vs=1.5 cdiff=50f csensor=1p cpar=2p
 .param tramp=2u trelease={tramp+5u} period=1u
-* The startup row allows 20 cycles; the level is then read over the 64-cycle
-* orbit of the lattice sweep that starts one cycle later, with a cycle to spare.
-.param cycles={20+1+64+1}
+* The level is read over the 64-cycle orbit of the lattice sweep, which must
+* start after lock. The deck leaves room for a lock within 12 cycles, where CI
+* runs locked in 6 to 8, so a later lock fails the measurement. make sim sets
+* 100 cycles.
+.param cycles={12+1+64}
 .param tstop={trelease+cycles*period}
 
 * ------------------------------------------------------------------ supplies
@@ -61,8 +63,8 @@ cparn  SN 0 {cpar}
 
 * ------------------------------------------------------------------ converter and loads
 xdut   VDDA 0 VDDD CLK RST_N IBIAS VS SDRV SP SN AOUTP AOUTN BITS letra
-cloadp AOUTP 0 1p
-cloadn AOUTN 0 1p
+cloadp AOUTP 0 2p
+cloadn AOUTN 0 2p
 xbits  bits_load BITS VDDD 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------ Cf reference
@@ -75,14 +77,11 @@ xcfref  0 0 cap_cmim w=12.86u l=12.86u
 * (design failure 2.12), so only this deck takes it.
 .options klu
 
-* A 1 TOhm shunt on every node carries the comparator latch through the supply
-* ramp, where its nodes float (design failure 2.13).
-.options rshunt=1e12
-
 .tran 20n {tstop} uic
 .meas tran idda avg i(vdda) from={tstop-64*period} to={tstop}
 .meas tran iddd avg i(vddd) from={tstop-64*period} to={tstop}
-.meas tran idd_ma param='(10u-idda-iddd)*1e3'
+* The bias source draws its 10 uA from VDDA, so i(vdda) already holds it.
+.meas tran idd_ma param='-(idda+iddd)*1e3'
 .csparam vs_v={vs}
 .csparam release_s={trelease}
 .csparam period_s={period}

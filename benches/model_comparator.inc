@@ -31,8 +31,10 @@ vsmp   SMPS   0 pulse(0 {vdd} 509n 1n 1n 493n 1u)
 vsmpb  SMPBS  0 pulse({vdd} 0 509n 1n 1n 493n 1u)
 vstm   STMS   0 pulse(0 {vdd} 509n 1n 1n 496n 1u)
 vstmb  STMBS  0 pulse({vdd} 0 509n 1n 1n 496n 1u)
-vhld   HLDS   0 pulse(0 {vdd} 9n 1n 1n 493n 1u)
-vhldb  HLDBS  0 pulse({vdd} 0 9n 1n 1n 493n 1u)
+* HLD starts high, so the operating point holds the latch in its reset. Each
+* later edge is where it was with a first rise at 9 ns.
+vhld   HLDS   0 pulse({vdd} 0 503n 1n 1n 505n 1u)
+vhldb  HLDBS  0 pulse(0 {vdd} 503n 1n 1n 505n 1u)
 rsmp   SMPS   SMP   100
 rsmpb  SMPBS  SMPB  100
 rstm   STMS   STM   100
@@ -40,8 +42,9 @@ rstmb  STMBS  STMB  100
 rhld   HLDS   HLD   100
 rhldb  HLDBS  HLDB  100
 
-* out of reset
-vinit  INIT 0 0
+* INIT holds the SR latch as well at the operating point, where every method
+* short of ngspice's transient fallback fails, and falls inside the first HLD.
+vinit  INIT 0 pwl(0 {vdd} 5n {vdd} 6n 0)
 
 xcmp   VDDA VSS XP XN YP YN DEC DECB IBCMP SMP SMPB HLD HLDB STM STMB INIT comparator
 cdec   DEC  0 20f

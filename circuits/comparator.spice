@@ -38,7 +38,7 @@ xrp    DP    VSS   VSS  rppd w=0.5u l=135u
 xrn    DN    VSS   VSS  rppd w=0.5u l=135u
 
 * ------------------------------------------------------------------------------
-* StrongARM latch, PMOS input, reset low while HLD
+* StrongARM latch, PMOS input, reset low while HLD or INIT
 * ------------------------------------------------------------------------------
 
 * The tail follows HLD through about 5 ns of RC, so the y switches are open
@@ -46,7 +46,10 @@ xrn    DN    VSS   VSS  rppd w=0.5u l=135u
 * charge on the integrator that followed the level of y, like a leak.
 xrlt   HLD   HLDL  VSS  rppd w=0.5u l=192u
 xclt   HLDL  VSS   cap_cmim w=5.8u l=5.8u
-xmlt   LTAIL HLDL  VDDA VDDA sg13_hv_pmos w=4u   l=0.4u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
+* The series device cuts the tail while INIT. At twice the tail's width its
+* drop is small against the tail's own.
+xmli   LTOP  INIT  VDDA VDDA sg13_hv_pmos w=8u   l=0.4u  ng=1 as=3.2p  ad=3.2p  ps=16.8u pd=16.8u
+xmlt   LTAIL HLDL  LTOP VDDA sg13_hv_pmos w=4u   l=0.4u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
 xmlp   QP    DN    LTAIL VDDA sg13_hv_pmos w=4u  l=0.5u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
 xmln   QN    DP    LTAIL VDDA sg13_hv_pmos w=4u  l=0.5u  ng=1 as=1.6p  ad=1.6p  ps=8.8u pd=8.8u
 xmcp   SET   RESET QP   VDDA sg13_hv_pmos w=2u   l=0.4u  ng=1 as=0.8p  ad=0.8p  ps=4.8u pd=4.8u
@@ -61,12 +64,17 @@ xmr3   QP    HLD   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  
 xmr4   QN    HLD   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
 
 * defined state while INIT
-* The latch and its SR latch would otherwise regenerate from floating nodes in
-* the supply ramp, before the first HLD, where PSP's missing voltage limiting
-* stops the transient. SET is held low, the tail then lifts RESET, and DEC
-* starts low. The dummy on RESET matches the load on SET.
+* INIT resets the four latch nodes as HLD does, with the tail cut, and pulls
+* DEC low, which the SR latch then holds as static logic. Without this the
+* latch regenerated in the supply ramp, where PSP's missing voltage limiting
+* stopped the transient, and it decided in every reset cycle. The dummy on
+* DECB matches the load on DEC.
 xmhs   SET   INIT  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
-xmhr   RESET VSS   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+xmhr   RESET INIT  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+xmhp   QP    INIT  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+xmhn   QN    INIT  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+xmhq   DEC   INIT  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
+xmhqb  DECB  VSS   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u
 
 * ------------------------------------------------------------------------------
 * Decision done and switch gates

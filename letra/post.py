@@ -75,10 +75,12 @@ def function(folder):
         raise MeasureError("the level does not step in the last cycles")
     startup = measure.startup_cycles(samples, final, STEPS_TO_LOCK * step)
     level_v = measure.locked_average(time, level, period, release + (startup + 1) * period, stop, LEVEL_CYCLES)
-    sensitivity = ideal_mv_per_ff(values)
-    return {"level_mv": level_v * 1e3, "level_ff": level_v * 1e3 / sensitivity,
-            "sensitivity_mv_ff": level_v * 1e3 / (cdiff * 1e15), "ideal_mv_ff": sensitivity,
-            "step_mv": step * 1e3, "startup_cycles": startup}
+    ideal = ideal_mv_per_ff(values)
+    figures = {"level_mv": level_v * 1e3, "level_ff": level_v * 1e3 / ideal}
+    # A sensor at 0 fF has a level but no sensitivity.
+    if cdiff != 0:
+        figures["sensitivity_mv_ff"] = level_v * 1e3 / (cdiff * 1e15)
+    return figures | {"ideal_mv_ff": ideal, "step_mv": step * 1e3, "startup_cycles": startup}
 
 
 def frontend(folder):

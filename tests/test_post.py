@@ -14,11 +14,11 @@ PERIOD = 1e-6
 RELEASE = 10e-6
 
 
-def write_function(folder, level_mv, lock_cycles, cycles=100, cf=0.5e-12):
-    """A tracking triangle: slews 25 mV a cycle from zero, then toggles +-12.5 mV around level."""
+def write_function(folder, level_mv, lock_cycles, cycles=100, cf=0.5e-12, cdiff="50e-15"):
+    """A tracking triangle: slews to level in lock_cycles, then toggles +-12.5 mV around it."""
     stop = RELEASE + cycles * PERIOD
     (folder / "function.txt").write_text(
-        f"cf_f {cf}\nvs_v 1.5\nrelease_s {RELEASE}\nperiod_s {PERIOD}\nstop_s {stop}\ncdiff_f 50e-15\n")
+        f"cf_f {cf}\nvs_v 1.5\nrelease_s {RELEASE}\nperiod_s {PERIOD}\nstop_s {stop}\ncdiff_f {cdiff}\n")
     time = np.linspace(0, stop, int(stop / 10e-9) + 1)
     cycle = np.floor((time - RELEASE) / PERIOD)
     phase = (time - RELEASE) / PERIOD - cycle
@@ -52,6 +52,30 @@ def test_function_refuses_window_before_lock(tmp_path):
 def test_function_negative_level(tmp_path):
     write_function(tmp_path, -100.0, 4)
     assert post.function(tmp_path)["level_ff"] == pytest.approx(-100.0 / 3, abs=0.1)
+
+
+@pytest.mark.parametrize("cdiff", ["0", "0.000000e+00"])
+def test_function_at_zero_sensor_has_no_sensitivity(tmp_path, cdiff):
+    write_function(tmp_path, 0.0, 1, cdiff=cdiff)
+    figures = post.function(tmp_path)
+    assert figures["level_mv"] == pytest.approx(0.0, abs=0.2)
+    assert figures["level_ff"] == pytest.approx(0.0, abs=0.07)
+    assert figures["ideal_mv_ff"] == pytest.approx(3.0)
+    assert figures["startup_cycles"] == 0
+    assert "sensitivity_mv_ff" not in figures
+
+
+def test_function_at_zero_sensor_prints_the_level(tmp_path, monkeypatch, capsys):
+    write_function(tmp_path, 0.0, 1, cdiff="0")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "function"]) == 0
+    printed = capsys.readouterr().out
+    assert "level_ff = " in printed and "sensitivity" not in printed
+
+
+def test_function_at_a_small_sensor_keeps_its_sensitivity(tmp_path):
+    write_function(tmp_path, 3.0, 1, cdiff="1e-15")
+    assert post.function(tmp_path)["sensitivity_mv_ff"] == pytest.approx(3.0, abs=0.2)
 
 
 def test_function_missing_key(tmp_path):

@@ -91,7 +91,7 @@ The top level ``letra`` has the pins below.
 
 BITS is registered on the rising edge of the first delay-line tap (A1), not on CLK itself. It takes the decision of
 the phase B before, and stays 0 while RST_N is low. On the routed logic BITS changes 0.44 to 1.06 ns after CLK
-rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench, BITS_RUN).
+rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench, flow netlist, three corners).
 
 3. Operating conditions
 =======================

@@ -162,8 +162,9 @@ review. The findings below are faults in what was built, not in the plan.
      - degrades margin
      - The core is drawn mirror-symmetric about its vertical axis, each device of one half with its twin at the
        mirrored place, and SP/SN and CAP/CAN on mirrored tracks.
-     - supply_step row (at most 0.01 fF, every corner, extracted core), open for the extraction's junction areas
-       of design failure 3.6; the extraction record of datasheet section 7
+     - supply_step row (at most 0.01 fF, every corner, extracted core), met since the extraction's misplaced
+       junction areas of design failure 3.6 fall alike on both virtual grounds; the extraction record of datasheet
+       section 7
    * - S4
      - The integrator's 20 pF a side was one cap_cmim of 13,340 µm², against the 5,625 µm² that the kit's DRC
        allows a device, and the DAC's array and sweep units and its sweep cascodes had gates of 48 to 50 µm,
@@ -188,7 +189,9 @@ review. The findings below are faults in what was built, not in the plan.
        1.1 µs, in the supply ramp, where the comparator's SR latch regenerated as VDDA passed 1.2 V. The 1 TΩ node
        shunt carried only the values that CI runs (1 of 8 slow_cold values stopped).
      - breaks the function at some inputs
-     - SEE_S6_FIX
+     - While INIT is asserted the comparator's StrongARM is reset as by HLD, its tail is cut, and DEC is pulled
+       low, so the SR latch holds as static logic through the ramp. The node shunt is gone from every converter
+       deck. The stop itself could not be brought back for a test (design failure 2.19).
      - make corners, 15 runs (five values off the DAC-step lattice, three corners) in doc/corners.rst; function,
        frontend, parasitic, supply_step and offset benches without the shunt
 
@@ -221,6 +224,7 @@ ahead of the shifters and the simulation cost) were reviewed by hand calculation
      - The kit buffers, the gate stacks and later rows add about 43 CPU-minutes to a CI of 125 to 141.
      - breaks CI
      - The shifters take their complement from the kit buffers that now feed them, so each loses its own input
-       inverter, and the function deck is cut to the cycles that start-up and the 64-cycle average need, while
-       `make sim` runs the 100 cycles of the specification.
+       inverter, the function deck is cut to the cycles that start-up and the 64-cycle average need, while
+       `make sim` runs the 100 cycles of the specification, and the front-end points start their clock 0.75 µs
+       before the release, so the 5 µs reset that the port table asks for holds no clock edge.
      - CI's CPU and wall time with the MOS count and the function deck's CPU a cycle, in doc/simulation_cost.rst

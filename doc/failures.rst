@@ -395,6 +395,53 @@ six operating points converge at every corner. int_loop and dac_sweep keep the s
 reach without it are false: a loop gain of −134 dB, and a sweep current of −58.8 nA (−1113 %). In dac_sweep the
 shunt lowers the sweep current by about 0.13 %. Why the stepping fails has not been traced.
 
+2.19 Comparator nodes in the supply ramp
+----------------------------------------
+
+A whole-converter run at slow_cold stopped with 'timestep too small' at 1.1 µs in the supply ramp, with the node
+shunt set, at one of eight sensor values. The stop did not come back in 24 runs to 12 µs without the shunt (eight
+values from −47 to 49.4 fF, three corners) nor in eight at slow_cold with it, so the change below could not be shown
+to remove that stop itself; it removes the regeneration that the traces of the stops showed.
+A trace of the ramp at slow_cold shows every comparator node floating at a fraction of VDDA below about 0.88 V; at
+0.94 µs the INIT shifter switches and SET, RESET, DEC and DECB move together at 100 to 280 V/µs, and the StrongARM,
+whose tail stayed on, then decided in every reset cycle. INIT now resets SET, RESET, QP and QN as HLD does, cuts the
+tail through a series PMOS and pulls DEC low, with a dummy on DECB, so the SR latch is held as static logic while
+INIT is asserted. The shunt is gone from the function deck and the front-end points, and every 12 µs run and every
+frontend, parasitic and supply_step point at the three corners reached its end without it. The decision stays at
+3.7 to 6.0 ns (dac bench, three corners).
+
+2.20 Clamp opening read on a 0.1 ns grid
+----------------------------------------
+
+With the release moved from 3.25 to 7.25 µs, input_cm_change at tt read −0.54 mV in one run and 2.53 mV in another
+whose x did not move. The point deck passed the time of the clamp opening from one measure to the next, and a
+substituted time keeps six digits, 10 ps before 10 µs and 0.1 ns after, while the input common mode moves by about
+30 mV/ns at that edge. One `meas find when` now finds the edge and reads the common mode there. With it, fast_hot
+read 3.02 mV on the core of the CI run of 240e08c, which had given 2.79 mV.
+
+2.21 Operating point of the model's comparator deck
+---------------------------------------------------
+
+With the comparator held while INIT, the model bench stopped at tt with 'Transient op failed, timestep too small' in
+its comparator deck. The deck took its operating point with HLD low, a live latch, where gmin and source stepping had
+failed with the old comparator too and only ngspice's transient fallback had found a point. The deck now starts in
+reset (HLD high, INIT high for 5 ns), and the model bench runs at the three corners.
+
+2.22 Supply current and the sensor at 0 fF
+------------------------------------------
+
+The function deck's supply current added the 10 µA bias to −i(vdda), which already holds it. It is counted once
+now, 0.614 mA at tt against 0.624 mA before. The function post divided by C+ − C−, so `make sim` failed at 0 fF;
+the sensitivity is now given only where CDIFF is not 0.
+
+2.23 Reset time of the front-end points
+---------------------------------------
+
+RST_N now rises 5.25 µs after the supply ramp instead of 1.25 µs. With the clock running through the reset, a
+front-end point took 33 to 34 s of CPU at tt instead of 21 to 23 s. The clock now starts 0.75 µs before the release,
+as it did before, so the added reset holds no clock edge, and the 33 frontend, parasitic and supply_step points of
+the three corners took 15.3 CPU-minutes (signoff sim on commit 05f402b, six runs at a time).
+
 3. Layout
 =========
 
@@ -465,8 +512,12 @@ dummy, whose junction is to VSS: 7.6 pm² with 79 µm of edge on each virtual gr
 output, on the other dummy 0. The drawing is mirror-symmetric, and the netlist is not. The same point decks run by
 hand on the same extracted netlists, with only the second terminal of the eight reset dummies set to its drawn 1.7
 pm² and 10.7 µm, read 0.000019 fF at tt, 0.000023 fF at slow_cold and 0.000013 fF at fast_hot, and x at 0 fF moved
-from −44 µV to −1 µV at tt. The row stays in signoff/pending as a fault of the extraction. Which dummy takes the
-area follows the order in which ext2spice reaches the devices, so the layout was not arranged to steer it.
+from −44 µV to −1 µV at tt. Which dummy takes the area follows the order in which ext2spice reaches the devices,
+so the layout was not arranged to steer it. Once the OTA's fingers and the reset dummies changed (note 3.8), the
+extraction put the area of both virtual grounds on their NMOS dummies (8.7 pm² with 87 µm of edge each) and that of
+CAN and CAP on the PMOS and the NMOS dummy, and the row reads 0.000039 to 0.000079 fF (signoff sim of the
+supply_step bench on commit 05f402b, three corners). The fault of the extraction remains, and the row is met only
+because it now falls alike on SP and SN.
 
 3.7 Reset lines coupled to CMC
 ------------------------------
@@ -500,8 +551,8 @@ and the clamp's edge then kicks it down through the sensor drive, so the value a
 small changes of the core. Hand runs of the point on the extracted netlist moved it by under 0.03 mV with the
 couplings to RST and RSTB, to RFS and TRF or to the tail removed, and by 0.07 mV with the dummies' junctions at their
 drawn areas, but with the NMOS reset dummies 4, 5, 6, 6.5 and 7 µm wide it read 4.42, 3.23, 1.59, 1.00 and 0.12
-mV. The NMOS dummies are now 6 µm, and the row reads 0.42, −1.08 and 1.88 mV at tt, slow_cold and fast_hot
-(parasitic bench, extracted core, hand-run signoff sim on commit b1509a5).
+mV. The NMOS dummies are now 6 µm. With the measure of note 2.20 and the release of note 2.23 the row reads 0.27,
+−1.10 and 1.66 mV at tt, slow_cold and fast_hot (parasitic bench, extracted core, signoff sim on commit 05f402b).
 
 4. Model and logic
 ==================

@@ -5,8 +5,11 @@ letra-sense simulation cost
 1. Devices
 ==========
 
-The converter holds 301 PSP MOS instances in the netlist that the function bench simulates, with the logic
-running as its SystemVerilog through d_cosim. An array drawn with m counts once, since ngspice evaluates it once.
+The converter holds 316 PSP MOS instances in its schematic netlist, and the function bench simulates 348 with the
+eight kit buffers (sg13g2_buf_1) that stand between the logic, which runs as its SystemVerilog through d_cosim, and
+the shifters. An array drawn with m counts once, since ngspice evaluates it once. Before the devices were held to
+the kit's ranges and the buffers added, the converter had 301; the DAC's gate stacks and the comparator's INIT hold
+added 29, and the shifters, which take their complement from the buffers, lost 14.
 The SPICE view of the logic's routed netlist (178 MOS in 28 kit cells, against 94 MOS for the hand netlist of
 kit cells that the first view replaced) is simulated only in the phases bench, whose three corners took 5.9 minutes
 of CPU in the CI run of commit 240e08c, 5.3 minutes with the 164-MOS view of three taps in that of c33fb41 and 3.6
@@ -27,7 +30,7 @@ The table lists the MOS of each block.
      - 16
      - 1
    * - level_up
-     - 12
+     - 10
      - 7
    * - level_down
      - 4
@@ -42,14 +45,17 @@ The table lists the MOS of each block.
      - 26
      - 1
    * - comparator
-     - 49
+     - 54
      - 1
    * - dac
-     - 44
+     - 68
      - 1
    * - integrator
      - 14
      - 1
+   * - kit buffers of the co-simulated logic (sg13g2_buf_1)
+     - 4
+     - 8
 
 2. CPU time a cycle
 ===================

@@ -85,8 +85,9 @@ the function deck no longer holds because the logic runs as RTL there, is 0.61 �
 on the routed netlist (CI run of 240e08c), against a supply current of about 0.62 mA.
 
 The rows and parts still open are listed in signoff/pending, which CI prints, and in the datasheet. The crossings
-(`make crossings` on commit 8371b7f, schematic, Gear integration) and the mismatch set (`make mc` on commit fe8a25e,
-extracted core, before every bench took the node shunt of design failure 2.13) are recorded in doc/.
+(`make crossings` on commit 8371b7f, schematic, Gear integration), the mismatch set (`make mc` on commit 05f402b,
+extracted core) and the whole converter at five sensor values and three corners (`make corners` on commit 05f402b)
+are recorded in doc/.
 
 ## 2. Use
 
@@ -95,13 +96,13 @@ build the logic for co-simulation, so they also run on a fresh machine.
 
 | Command               | What it does                                                                          |
 |-----------------------|---------------------------------------------------------------------------------------|
-| `make sim CORNER=tt`  | Builds the logic and the core layout, runs the whole converter for 86 cycles at the bench sensor (C+ − C− = +50 fF) and prints the level in mV and fF, averaged over the last 64 cycles, and the sensitivity. CORNER is tt, slow_cold or fast_hot. |
+| `make sim CORNER=tt`  | Builds the logic and the core layout, runs the whole converter for 100 cycles at the bench sensor (C+ − C− = +50 fF), or at `CDIFF=` a value in fF (0 too), and prints the level in mV and fF, averaged over the last 64 cycles, with the sensitivity where CDIFF is not 0. CORNER is tt, slow_cold or fast_hot. |
 | `make test`           | Runs the measurement tests (pytest), then `signoff run` whole on signoff/letra.toml and on signoff/charge_amp.toml, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. |
 
 `make layout` draws the charge-amplifier core into build/gds/charge_amp.gds and writes doc/charge_amp_layout.png.
 `make mc` runs 30 fixed-seed mismatch samples of the offset and DAC sweep benches, `make crossings` runs the short
-block benches at the crossings of the ranges, `make corners` runs the front end and the whole converter at the
-three corners, and `make linearity` runs the whole converter at tt at five sensor values 24.1 fF apart (92.5 sweep
+block benches at the crossings of the ranges, `make corners` runs the whole converter at five sensor values off
+the DAC-step lattice at the three corners and records level, gain, offset and residual in doc/corners.rst, and `make linearity` runs the whole converter at tt at five sensor values 24.1 fF apart (92.5 sweep
 steps, so that neighbours meet opposite phases of the lattice residual). Each records its result in doc/, failures
 too. `make model` runs the behavioural model at tt and
 leaves its 200 Hz replay in build/model/replay.csv. `make logic` runs the stock OpenROAD flow on the logic and
@@ -145,7 +146,7 @@ The top level `letra` (circuits/letra.spice) has these ports.
 
 BITS is registered on the rising edge of the first delay-line tap (A1), not on CLK itself. It takes the decision of
 the phase B before, and stays 0 while RST_N is low. On the routed logic BITS changes 0.44 to 1.06 ns after CLK
-rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench, BITS_RUN).
+rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench, flow netlist, three corners).
 
 ## 4. Contents
 

@@ -7,12 +7,12 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-* The run starts from an operating point with the supply up and INIT asserted,
-* so the DAC bias starts settled. Gmin and source stepping fail there at every
-* corner, and ngspice's transient operating point, which follows, converges. A
-* supply ramp leaves the PMOS array gates slewing at 1 uA for about 15 us at
+* The 1 TOhm shunt on every node lets the operating point converge with the
+* supply up and INIT asserted, so the DAC bias starts settled. Without it gmin
+* and source stepping fail, and only ngspice's transient fallback finds a point.
+* A supply ramp leaves the PMOS array gates slewing at 1 uA for about 15 us at
 * fast_hot.
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-15
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 gmin=1e-15 rshunt=1e12
 
 * ==============================================================================
 * Supplies and bias

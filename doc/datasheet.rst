@@ -661,6 +661,15 @@ linearity record in the documentation keeps the result. On commit 5f41eb9 (extra
 slope of 0.98749, an offset of 0.170 fF and a nonlinearity of 0.039 % of the 96.4 fF span, the largest residual
 being 0.037 fF at 25.3 fF.
 
+5.4 The whole converter at the corners
+--------------------------------------
+
+``make corners`` runs the whole converter from its supply ramp at five sensor values off the lattice of the DAC
+step (−43.7, −17.9, 4.6, 21.3 and 46.2 fF) at the three corners, and the corners record in the documentation keeps
+the levels. On commit 05f402b (extracted core) every one of the 15 runs reached its end and locked within 8 cycles.
+The best-fit gain of the level against C+ − C− was 0.9793 to 0.9903 and its offset 0.19 to 0.23 fF, and no level
+lay more than 0.107 fF from its corner's line.
+
 6. Typical curves
 =================
 

@@ -388,12 +388,15 @@ is 10 ps at 11 µs into the run. The BITS delays are measured as trig and targ p
 2.18 Operating points of the DAC benches without the node shunt
 ---------------------------------------------------------------
 
-Without the 1 TΩ shunt, gmin and source stepping fail in the dac deck at every corner, in the integrator-loop deck
-at tt and in 2 of 10 mismatch samples of dac_sweep at slow_cold. The dac deck then starts from ngspice's transient
-operating point and gives the same figures, so it runs without the shunt, and so does the model's DAC deck, whose
-six operating points converge at every corner. int_loop and dac_sweep keep the shunt, because the points that they
-reach without it are false: a loop gain of −134 dB, and a sweep current of −58.8 nA (−1113 %). In dac_sweep the
-shunt lowers the sweep current by about 0.13 %. Why the stepping fails has not been traced.
+The node shunt stays in the three decks that start from an operating point with the supply up, dac, dac_sweep and
+int_loop. Each runs to its end without it, but from a point that is unsettled or wrong. Without the 1 TΩ shunt, gmin and source stepping fail in the dac
+deck at every corner, in the integrator-loop deck at tt and in 2 of 10 mismatch samples of dac_sweep at slow_cold.
+The dac deck then starts from ngspice's transient fallback and gives the same figures, which signoff notes as an
+operating point that may leave a node floating or unsettled, so it keeps the shunt, with which gmin stepping
+converges at every corner. The points that int_loop and dac_sweep reach without it are false: a loop gain of −134
+dB, and a sweep current of −58.8 nA (−1113 %). In dac_sweep the shunt lowers the sweep current by about 0.13 %. The
+model's DAC deck converges at all six of its operating points without the shunt and runs without it. Why the
+stepping fails has not been traced.
 
 2.19 Comparator nodes in the supply ramp
 ----------------------------------------

@@ -91,7 +91,7 @@ The top level ``letra`` has the pins below.
 
 BITS is registered on the rising edge of the first delay-line tap (A1), not on CLK itself. It takes the decision of
 the phase B before, and stays 0 while RST_N is low. On the routed logic BITS changes 0.44 to 1.06 ns after CLK
-rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench, flow netlist, three corners).
+rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench on the flow netlist, CI run of 381007d).
 
 3. Operating conditions
 =======================
@@ -208,7 +208,7 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 
 .. begin generated: characteristics
 
-The figures come from ``signoff run signoff/letra.toml`` in the CI run of 240e08c. Min and max are taken over every
+The figures come from ``signoff run signoff/letra.toml`` in the CI run of 381007d. Min and max are taken over every
 corner and condition of a row, and typ is the tt figure nearest the limit (the mean for a mismatch row).
 
 4.1 Specification rows
@@ -231,171 +231,171 @@ The rows of the specification, with the main-function and stability rows, are he
      - Status
    * - Level at the bench sensor, tt
      - tt
-     - 49.54
-     - 49.54
-     - 49.54
+     - 49.69
+     - 49.69
+     - 49.69
      - 47.5 to 52.5
      - fF
      - extracted core
      - met
    * - Level at the bench sensor
      - every corner
-     - 49.08
-     - 49.54
-     - 49.61
+     - 49.16
+     - 49.69
+     - 49.73
      - 45 to 55
      - fF
      - extracted core
      - met
    * - Start-up after RST_N
      - every corner
-     - 6
      - 7
      - 8
+     - 9
      - ≤ 20
      - cycles
      - extracted core
      - met
    * - Sensitivity error at x
      - every corner
-     - −1.267
-     - −0.9278
-     - −0.7782
+     - −1.284
+     - −0.9349
+     - −0.7793
      - −5 to 5
      - %
      - extracted core
      - met
    * - Nonlinearity at x, ±50 fF
      - every corner
-     - 5.748e-05
-     - 5.748e-05
-     - 0.001754
+     - 4.989e-05
+     - 7.373e-05
+     - 0.001732
      - ≤ 0.5
      - %
      - extracted core
      - met
    * - Input-referred offset, mean ± 3σ
      - tt, 10 mismatch samples
-     - −1.476
-     - 0.1919
-     - 1.86
+     - −3.042
+     - −0.3918
+     - 2.259
      - −5 to 5
      - fF
      - extracted core
      - met
    * - Sensitivity change, 2 to 5 pF
      - slow_cold
-     - 0.05666
+     - 0.06113
      - 
-     - 0.05666
+     - 0.06113
      - ≤ 1
      - %
      - extracted core
      - met
    * - Charge-amplifier phase margin, sense
      - every corner, cpar 2 and 5 pF
-     - 90.15
-     - 90.22
-     - 90.31
+     - 90.1
+     - 90.18
+     - 90.27
      - ≥ 55
      - °
      - extracted core
      - met
    * - Resolution in 1 kHz
      - every corner
-     - 0.05517
-     - 0.05945
-     - 0.0686
+     - 0.05726
+     - 0.06154
+     - 0.06301
      - ≤ 0.5
      - fF
      - model
      - met
    * - Supply current
      - tt
-     - 0.6244
-     - 0.6244
-     - 0.6244
+     - 0.6175
+     - 0.6175
+     - 0.6175
      - ≤ 1.5
      - mA
      - extracted core
      - met
    * - Nonlinearity at x, ±50 fF
      - every corner
-     - 5.748e-05
-     - 5.748e-05
-     - 0.001754
+     - 4.989e-05
+     - 7.373e-05
+     - 0.001732
      - ≤ 0.2
      - %
      - extracted core
      - stretch, met
    * - Resolution in 1 kHz
      - every corner
-     - 0.05517
-     - 0.05945
-     - 0.0686
+     - 0.05726
+     - 0.06154
+     - 0.06301
      - ≤ 0.2
      - fF
      - model
      - stretch, met
    * - Charge-amplifier phase margin, reset
      - every corner, cpar 2 and 5 pF
-     - 87.11
-     - 87.24
-     - 87.84
+     - 87
+     - 87.13
+     - 87.77
      - ≥ 45
      - °
      - extracted core
      - met
    * - Charge-amplifier CM loop margin
      - every corner
-     - 88.76
-     - 89.03
-     - 89.61
+     - 88.79
+     - 89.1
+     - 89.72
      - ≥ 45
      - °
      - extracted core
      - met
    * - CDS loop margin, amplifying
      - every corner
-     - 80
-     - 80.56
-     - 81.05
+     - 80.94
+     - 81.5
+     - 82
      - ≥ 55
      - °
      - extracted core
      - met
    * - CDS loop margin, clamped
      - every corner
-     - 78.7
-     - 79.45
-     - 80.11
+     - 79.55
+     - 80.29
+     - 80.95
      - ≥ 45
      - °
      - extracted core
      - met
    * - CDS CM loop margin
      - every corner
-     - 86.98
+     - 87.03
      - 87.55
-     - 87.65
+     - 87.7
      - ≥ 45
      - °
      - extracted core
      - met
    * - Integrator CM loop margin
      - every corner
-     - 72.24
-     - 73.56
-     - 74.88
+     - 71.02
+     - 72.86
+     - 74.57
      - ≥ 45
      - °
      - schematic
      - met
    * - Model against transistor sensitivity
      - every corner
-     - 0.02612
-     - 0.02612
-     - 0.1386
+     - 0.01622
+     - 0.01622
+     - 0.1613
      - ≤ 2
      - %
      - model
@@ -466,83 +466,92 @@ The project's own rows below hold the block budgets that the design rests on.
      - Status
    * - DAC up/down step match
      - every corner
-     - 0.005587
-     - 0.005587
-     - 0.03674
+     - 0.003449
+     - 0.003449
+     - 0.02475
      - ≤ 0.05
      - %
      - schematic
      - met
    * - DAC sweep ratio, nominal
      - every corner
-     - −0.2818
-     - 0.2193
-     - 0.7402
+     - −0.2956
+     - 0.1695
+     - 0.5123
      - −3 to 3
      - %
      - schematic
      - met
    * - DAC sweep ratio, mean ± 3σ
      - tt, 10 mismatch samples
-     - −1.79
-     - 0.0344
-     - 1.858
+     - −2.309
+     - −0.4065
+     - 1.496
      - −3 to 3
      - %
      - schematic
      - met
    * - Comparator decision at 1 mV
      - every corner
-     - 3.593
-     - 4.348
-     - 5.719
+     - 3.734
+     - 4.515
+     - 5.957
      - ≤ 20
      - ns
      - schematic
      - met
    * - Leak across the integrator
      - every corner
-     - 7.034
-     - 44.61
-     - 44.61
+     - 9.511
+     - 28.34
+     - 28.34
      - ≥ 4
      - GΩ
      - schematic
      - met
    * - OTA DC gain
      - every corner
-     - 74.24
-     - 77.01
-     - 77.85
+     - 73.97
+     - 76.72
+     - 77.55
      - ≥ 70
      - dB
      - schematic
      - met
    * - OTA unity-gain frequency, 2 pF
      - every corner
-     - 53.19
-     - 62.68
-     - 69.4
+     - 53.75
+     - 63.43
+     - 70.3
      - ≥ 50
      - MHz
      - schematic
      - met
    * - Phase gaps at the switch gates
      - every corner
-     - 2.68
+     - 2.65
      - 3.39
-     - 4.72
+     - 4.69
      - ≥ 2
      - ns
      - schematic
      - met
    * - CMFB refresh phase separation
      - every corner
-     - 3.01
-     - 4.2
-     - 5.97
+     - 2.71
+     - 3.89
+     - 5.84
      - ≥ 2
      - ns
+     - schematic
+     - met
+   * - BITS against the decision, every cycle
+     - every corner
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - 
      - schematic
      - met
    * - VCM
@@ -556,36 +565,36 @@ The project's own rows below hold the block budgets that the design rests on.
      - met
    * - Charge-amplifier loop crossover
      - every corner, cpar 2 and 5 pF
-     - 4.077
-     - 4.739
-     - 8.134
+     - 4.089
+     - 4.761
+     - 8.178
      - ≥ 3.2
      - MHz
      - extracted core
      - met
    * - Input CM change, clamp opening to x
      - every corner
-     - 0.655
-     - 1.319
-     - 2.792
+     - 0.31
+     - 0.31
+     - 1.657
      - ≤ 3
      - mV
      - extracted core
      - met
    * - x move after a 10 mV VDDA step
      - every corner
-     - 0.03091
-     - 0.03433
-     - 0.03822
+     - 3.912e-05
+     - 3.912e-05
+     - 7.853e-05
      - ≤ 0.01
      - fF
      - extracted core
-     - unmet, pending
+     - met
    * - Loop nonlinearity, ±50 fF in 1 kHz
      - every corner
-     - 0.09794
-     - 0.1032
-     - 0.1032
+     - 0.06792
+     - 0.09532
+     - 0.1283
      - ≤ 0.15
      - %
      - model
@@ -605,7 +614,7 @@ The sign-off run holds the offset and the DAC sweep ratio to their limits with 1
 
 .. begin generated: mismatch
 
-The longer mismatch set (make mc on commit 240e08c) gives the figures below, with fixed seeds at tt.
+The longer mismatch set (make mc on commit 05f402b) gives the figures below, with fixed seeds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -621,19 +630,19 @@ The longer mismatch set (make mc on commit 240e08c) gives the figures below, wit
      - Source
    * - Input-referred offset
      - 30
-     - 0.02531
-     - 0.8867
-     - −2.635
-     - 2.685
+     - 0.02513
+     - 0.9394
+     - −2.793
+     - 2.843
      - −5 to 5
      - fF
      - extracted core
    * - DAC sweep ratio
      - 30
-     - −0.01365
-     - 0.5485
-     - −1.659
-     - 1.632
+     - −0.02838
+     - 0.6449
+     - −1.963
+     - 1.906
      - −3 to 3
      - %
      - schematic
@@ -681,13 +690,13 @@ The curves below come from the data files that the benches write, in the runs th
    :width: 100%
 
    Transfer of the front end at x, the sampled CDS output, at the three corners (extracted core, frontend bench, CI
-   run of 240e08c).
+   run of 381007d).
 
 .. figure:: function_level.png
    :width: 100%
 
    Analog level of the whole converter at tt with the bench sensor, read as capacitance (extracted core, function
-   bench, CI run of 240e08c).
+   bench, CI run of 381007d).
 
 .. figure:: phase_margin.png
    :width: 100%
@@ -699,7 +708,7 @@ The curves below come from the data files that the benches write, in the runs th
 .. figure:: offset_histogram.png
    :width: 100%
 
-   Offset of the 30 mismatch samples (make mc on commit 240e08c, extracted core). Dashed lines are mean ± 3σ, grey
+   Offset of the 30 mismatch samples (make mc on commit 05f402b, extracted core). Dashed lines are mean ± 3σ, grey
    lines the limits. The trip point is read halfway between two strobes of the bench's ramp, so the samples fall on
    its step.
 
@@ -707,12 +716,12 @@ The curves below come from the data files that the benches write, in the runs th
    :width: 100%
 
    The behavioural model replaying a 200 Hz sine of ±25 fF at tt: the level over the last two periods of the sine,
-   and the ones density of the bitstream over 64 cycles (model, make model on commit 240e08c).
+   and the ones density of the bitstream over 64 cycles (model, make model at tt on commit 381007d).
 
 .. figure:: replay_spectrum.png
    :width: 100%
 
-   Spectrum of the replayed level (model, make model on commit 240e08c).
+   Spectrum of the replayed level (model, make model at tt on commit 381007d).
 
 
 .. end generated: curves
@@ -730,7 +739,7 @@ wires itself, with no general router. Magic extracts the capacitance of the core
 the charge amplifier simulates that extracted netlist.
 
 The table below gives the capacitance that the extraction puts on each side, in fF, from ``signoff extract
-signoff/charge_amp.toml charge_amp`` on commit 240e08c (extracted layout). A net of one half is compared with its
+signoff/charge_amp.toml charge_amp`` on commit 381007d (extracted layout). A net of one half is compared with its
 twin in the other (FN with FP, for example).
 
 .. list-table::
@@ -743,30 +752,30 @@ twin in the other (FN with FP, for example).
      - CAN
      - CAP
    * - VSS
-     - 43.49
-     - 43.44
-     - 51.82
-     - 51.71
+     - 43.67
+     - 43.58
+     - 53.13
+     - 53.02
    * - VDDA
-     - 28.14
-     - 28.14
-     - 36.72
-     - 36.72
+     - 27.52
+     - 27.53
+     - 37.50
+     - 37.50
    * - own output or virtual ground, across Cf
      - 4.06
      - 4.06
      - 4.06
      - 4.06
    * - OTA tail
-     - 8.86
-     - 8.86
+     - 10.23
+     - 10.23
      - –
      - –
    * - own folding node (FN, FP)
-     - 2.51
-     - 2.51
-     - 3.71
-     - 3.71
+     - 2.55
+     - 2.55
+     - 4.66
+     - 4.66
    * - own PMOS source node (PN, PP)
      - –
      - –
@@ -775,38 +784,39 @@ twin in the other (FN with FP, for example).
    * - NMOS cascode gate
      - 0.10
      - 0.10
-     - 1.94
-     - 1.94
+     - 2.04
+     - 2.04
    * - own CMFB switch node (SWP, SWN)
      - 1.33
      - 1.33
      - 0.08
      - 0.09
    * - CMC
-     - 1.91
-     - 1.91
-     - 0.52
-     - 0.52
+     - 1.90
+     - 1.90
+     - 0.56
+     - 0.56
    * - RSTB
-     - 0.78
-     - 0.78
-     - 1.67
-     - 1.67
+     - 0.82
+     - 0.82
+     - 1.74
+     - 1.74
    * - RST
      - 0.77
      - 0.77
-     - 1.44
-     - 1.44
+     - 1.48
+     - 1.48
    * - every net
-     - 97.67
-     - 97.63
-     - 109.01
-     - 108.91
+     - 98.55
+     - 98.47
+     - 112.33
+     - 112.22
 
 Every other net carries less than 0.6 fF to any of the four, and the two sides of each pair differ by less than
 1 % wherever a net carries more than 0.1 fF. The outputs couple 2.73 fF to each other and the virtual grounds
-3.63 fF. The core measures 24,025 µm². The junction areas of the extracted netlist are not symmetric (design
-failure 3.6), and the supply_step row is open for that reason.
+3.57 fF. The core measures 23,364 µm². The junction areas of the extracted netlist are not symmetric (design
+failure 3.6): the extraction puts the diffusion of both virtual grounds on their NMOS dummies, and that of CAN and
+CAP on a PMOS and an NMOS dummy.
 
 .. begin generated: layout
 
@@ -837,9 +847,5 @@ The items below are open in the sign-off configuration, and CI prints them with 
      - with an ideal bench IBIAS, VCM = IBIAS x rppd leaves 1.1 V +-10 % at res wcs and 125 C (1.233 V) and at res bcs and -40 C (0.981 V), crossings outside the sign-off corners (make crossings); the res corner alone spans +-10 %
    * - rppd_body_nets
      - tool: the extracted core holds four nets of about 5 fF to VSS at the bodies of the OTA's rppd pieces, which signoff ties off through 1e15 Ohm; whether they stand for the resistor bodies, which would then float in every bench, is not settled
-   * - letra:spec:supply_step
-     - tool: Magic leaves the second terminal of a transistor whose source and drain are one net without area, and ext2spice writes the net's whole n+ and p+ diffusion (one resistance class in the kit's Magic tech) on the first such terminal it reaches, the PMOS reset dummy on SP and CAN and the NMOS one on SN and CAP, so the mirror-symmetric core extracts with unequal junctions and the row reads 0.031 to 0.038 fF against 0.01 (CI run of 240e08c); the same decks with that terminal at its drawn 1.7 pm2 read 0.000013 to 0.000023 fF (hand run, design failure 3.6)
-   * - kit_device_limits
-     - the integrator's 20 pF a side is one cap_cmim of 13,340 um2 and the DAC's units and sweep cascodes have 48 to 50 um gates, against the kit's 5,625 um2 a MIM device and 10 um hv gates
 
 .. end generated: pending

@@ -11,8 +11,8 @@ the shifters. An array drawn with m counts once, since ngspice evaluates it once
 the kit's ranges and the buffers added, the converter had 301; the DAC's gate stacks and the comparator's INIT hold
 added 29, and the shifters, which take their complement from the buffers, lost 14.
 The SPICE view of the logic's routed netlist (178 MOS in 28 kit cells, against 94 MOS for the hand netlist of
-kit cells that the first view replaced) is simulated only in the phases bench, whose three corners took 5.9 minutes
-of CPU in the CI run of commit 240e08c, 5.3 minutes with the 164-MOS view of three taps in that of c33fb41 and 3.6
+kit cells that the first view replaced) is simulated only in the phases bench, whose three corners took 4.0 minutes
+of CPU in the CI run of commit 381007d, 5.9 minutes in that of 240e08c, 5.3 minutes with the 164-MOS view of three taps in that of c33fb41 and 3.6
 minutes with the hand netlist in that of 590101c.
 
 The table lists the MOS of each block.
@@ -105,11 +105,12 @@ integration 504.
 Side by side, the deck as it is now took 64 to 77 % of the CPU of the earlier options. Its four pairs give 7.1 to
 11.1 s a cycle, 9.3 s as the median. In the CI run of commit 590101c, where every core runs a simulation, the
 function deck at tt took 16.5 minutes for its 93 µs, 11.0 s a cycle with the supply ramp and the reset left out (518
-time points a cycle, at the run's mean of 21.3 ms a point), and 10.2 s in that of c33fb41 (section 4); the CI run
+time points a cycle, at the run's mean of 21.3 ms a point), and 10.2 s in that of c33fb41; the CI run
 of commit 7d98c01 took 14.8 s a microsecond.
 The budget of 10 s was met by the median but not by every run, nor under CI's load. In the CI run of commit
-240e08c, with the fourth tap, its shifter and the switched-capacitor CMFB, the deck at tt took 8.8 s a cycle
-(section 4), within the budget, and the item left signoff/pending with that run.
+240e08c, with the fourth tap, its shifter and the switched-capacitor CMFB, the deck at tt took 8.8 s a cycle,
+within the budget, and the item left signoff/pending with that run. In the CI run of commit 381007d, with the kit
+buffers, the DAC's gate stacks and 2 pF on each output, it took at most 8.1 s a cycle (section 4).
 
 About 440 of the 504 time points of a cycle (610 of 680 with Gear) fall within 20 ns of the two clock edges, at
 steps of 10 to 20 ps through the shifter, switch and latch transitions. In a 12-cycle run with Gear and Sparse
@@ -163,27 +164,37 @@ CI on 8 cores. The table lists what was tried, on copies of the CI run's decks a
      - a third less CPU for the offset bench
      - not taken: with 1.67 fF steps, eight of ten samples read the same trip point, which the row's 3σ of ten
        samples cannot resolve
+   * - 3j. Shifters that take their complement from the kit buffer feeding them (common-gate N2 pull-down)
+     - 14 MOS and seven transitions fewer, against the 32 MOS of the eight buffers
+     - taken
+   * - 3k. Function deck of 77 cycles instead of 86 (lock within 12 cycles, then the 64-cycle average)
+     - about 10 % less CPU for the deck; a later lock fails the measurement
+     - taken; `make sim` runs 100 cycles
+   * - 3l. Front-end clock started 0.75 µs before the release, after the 5 µs of reset that the port table asks for
+     - the 33 frontend, parasitic and supply_step points took 15.3 CPU-minutes at the three corners, against 33 to 34
+       s a point at tt with the clock running through the reset
+     - taken
 
 With these, the function deck costs 9.3 s a cycle as the median of four pairs of hand runs and 11.0 s in the CI
 run of 590101c, and that run took 111.7 CPU-minutes against 120. With the model and the logic benches added, CI
-took 91.2 and 124.8 CPU-minutes in two runs (section 4). What is left for the function deck would change the
+took 91.2 and 124.8 CPU-minutes in two runs. What is left for the function deck would change the
 design rather than the simulation: RST and HLD leave the logic as the same waveform after the release, so one
-shifter could give way to a 3.3 V gate on HLD and INIT (6 MOS and one latch fewer), and the shifters' input
-inverters (12 MOS) could come from the logic as complementary outputs. For CI, the parasitic bench repeats the
-frontend bench's ±50 fF points at 2 pF (6 of its 12 runs).
+shifter could give way to a 3.3 V gate on HLD and INIT (6 MOS and one latch fewer). The shifters' input inverters
+have since given way to the kit buffers that feed them (3j). For CI, the parasitic bench repeats the frontend
+bench's ±50 fF points at 2 pF (6 of its 12 runs).
 
 4. CI run
 =========
 
-The CI run of commit 240e08c (`.ci/run` in a clean clone with an empty HOME, 8 cores), which holds the function,
+The CI run of commit 381007d (`.ci/run` in a clean clone with an empty HOME, 8 cores), which holds the function,
 frontend, parasitic, supply_step, offset, model, dac and phases benches, the small-signal benches, the logic and
-flow benches and four planted faults, took 19.0 minutes of wall time and 109.6 CPU-minutes (user and system time
-of `.ci/run` and all it started), within the budgets of 30 minutes and 120 CPU-minutes. Earlier runs with the
-benches of section 3 took 17.1 to 27.7 minutes and 91.2 to 141.3 CPU-minutes (commits d4cb3ea, c33fb41, ed008f9
-and c366a19), since CPU time varies between runs as section 2 gives. The table gives, for each bench of the run of
-commit 240e08c, the time of its runs added up, each run being one ngspice thread (or one Icarus or OpenSTA
-process), taken from the run folders' file times (a run's deck written to its log closed). The front-end points of
-the model bench are counted under model, with its six block decks a corner.
+flow benches and four planted faults, took 15.3 minutes of wall time and 89.1 CPU-minutes (user and system time
+of `.ci/run` and all it started), within the budgets of 30 minutes and 120 CPU-minutes. The run of commit 48c6558,
+which differs only in the dac deck's node shunt, took 14.7 minutes and 82.1 CPU-minutes, and that of 240e08c,
+before the kit buffers, the gate stacks and the 5 µs front-end reset, 19.0 minutes and 109.6 CPU-minutes. The table
+gives, for each bench of the run of commit 381007d, the time of its runs added up, each run being one ngspice thread
+(or one Icarus or OpenSTA process), taken from the run folders' file times (a run's deck written to its log
+closed). The front-end points of the model bench are counted under model, with its six block decks a corner.
 
 .. list-table::
    :header-rows: 1
@@ -194,46 +205,46 @@ the model bench are counted under model, with its six block decks a corner.
      - Longest run (min)
    * - function
      - 3
-     - 39.3
-     - 13.3
+     - 30.3
+     - 10.4
    * - offset
      - 10
-     - 20.2
-     - 2.3
+     - 16.2
+     - 1.9
    * - frontend
      - 15
-     - 10.8
-     - 0.9
-   * - parasitic
-     - 12
-     - 7.9
-     - 0.8
+     - 8.9
+     - 0.7
    * - dac
      - 3
-     - 7.6
+     - 7.2
      - 2.6
-   * - phases
-     - 3
-     - 5.9
-     - 2.2
+   * - parasitic
+     - 12
+     - 6.8
+     - 0.7
    * - model
      - 21
-     - 4.5
-     - 0.7
+     - 4.2
+     - 0.8
+   * - phases
+     - 3
+     - 4.0
+     - 1.4
    * - supply_step
      - 6
-     - 3.8
-     - 0.7
+     - 3.4
+     - 0.6
    * - ca_loop, cds_loop, int_loop, ota, bias, dac_sweep
      - 31
-     - 1.0
+     - 1.2
      - 0.1
    * - logic, flow
      - 2
      - under 0.1
      - under 0.1
 
-The function deck at tt took 796 s for its 93 µs in this run, 8.8 s a cycle with the supply ramp and the reset
-left out (594 time points a cycle at 14.9 ms a point). The flow itself (`make logic`) and the faults come on top of
-the benches. On a machine of 2 cores the same work would take about an hour of wall time, inside CI's limit of 120
-minutes.
+The function deck at tt took 621 s for its 84 µs and 48,946 time points in this run (12.7 ms a point), so at most
+8.1 s a cycle even with the supply ramp and the reset counted in its 77 cycles. The flow itself (`make logic`) and
+the faults come on top of the benches. On a machine of 2 cores the same work would take about 45 minutes of wall
+time, inside CI's limit of 120 minutes.

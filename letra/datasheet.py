@@ -75,6 +75,7 @@ LABELS = {
     "ota_unity_gain":          "OTA unity-gain frequency, 2 pF",
     "phase_gaps":              "Phase gaps at the switch gates",
     "phase_overlap":           "CMFB refresh phase separation",
+    "bits":                    "BITS against the decision, every cycle",
     "bias_vcm":                "VCM",
     "ca_settling":             "Charge-amplifier loop crossover",
     "input_cm_change":         "Input CM change, clamp opening to x",

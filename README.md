@@ -34,55 +34,56 @@ and stretch rows gate nothing.
 <!-- begin generated: results -->
 
 The table below gives the worst figure of each row over the corners, from `signoff run signoff/letra.toml` in the
-CI run of 240e08c (verdict SIGNOFF OPEN).
+CI run of 381007d (verdict SIGNOFF PASS).
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| Level at the bench sensor, tt | 47.5 to 52.5 fF | 49.54 fF (tt) | extracted core | met |
-| Level at the bench sensor | 45 to 55 fF | 49.08 fF (fast_hot) to 49.61 fF (slow_cold) | extracted core | met |
-| Start-up after RST_N | ≤ 20 cycles | 8 cycles (slow_cold) | extracted core | met |
-| Sensitivity error at x | −5 to 5 % | −1.267 % (fast_hot) to −0.7782 % (slow_cold) | extracted core | met |
-| Nonlinearity at x, ±50 fF | ≤ 0.5 % | 0.001754 % (fast_hot) | extracted core | met |
-| Input-referred offset, mean ± 3σ | −5 to 5 fF | −1.476 to 1.86 fF (tt, 3σ of 10 samples) | extracted core | met |
-| Sensitivity change, 2 to 5 pF | ≤ 1 % | 0.05666 % (slow_cold) | extracted core | met |
-| Charge-amplifier phase margin, sense | ≥ 55° | 90.15° (fast_hot cpar=2p) | extracted core | met |
-| Resolution in 1 kHz | ≤ 0.5 fF | 0.0686 fF (fast_hot) | model | met |
-| Supply current | ≤ 1.5 mA | 0.6244 mA (tt) | extracted core | met |
-| Nonlinearity at x, ±50 fF (stretch) | ≤ 0.2 % | 0.001754 % (fast_hot) | extracted core | stretch, met |
-| Resolution in 1 kHz (stretch) | ≤ 0.2 fF | 0.0686 fF (fast_hot) | model | stretch, met |
-| Charge-amplifier phase margin, reset | ≥ 45° | 87.11° (fast_hot cpar=2p) | extracted core | met |
-| Charge-amplifier CM loop margin | ≥ 45° | 88.76° (fast_hot) | extracted core | met |
-| CDS loop margin, amplifying | ≥ 55° | 80° (fast_hot) | extracted core | met |
-| CDS loop margin, clamped | ≥ 45° | 78.7° (fast_hot) | extracted core | met |
-| CDS CM loop margin | ≥ 45° | 86.98° (slow_cold) | extracted core | met |
-| Integrator CM loop margin | ≥ 45° | 72.24° (slow_cold) | schematic | met |
-| Model against transistor sensitivity | ≤ 2 % | 0.1386 % (fast_hot) | model | met |
+| Level at the bench sensor, tt | 47.5 to 52.5 fF | 49.69 fF (tt) | extracted core | met |
+| Level at the bench sensor | 45 to 55 fF | 49.16 fF (fast_hot) to 49.73 fF (slow_cold) | extracted core | met |
+| Start-up after RST_N | ≤ 20 cycles | 9 cycles (slow_cold) | extracted core | met |
+| Sensitivity error at x | −5 to 5 % | −1.284 % (fast_hot) to −0.7793 % (slow_cold) | extracted core | met |
+| Nonlinearity at x, ±50 fF | ≤ 0.5 % | 0.001732 % (fast_hot) | extracted core | met |
+| Input-referred offset, mean ± 3σ | −5 to 5 fF | −3.042 to 2.259 fF (tt, 3σ of 10 samples) | extracted core | met |
+| Sensitivity change, 2 to 5 pF | ≤ 1 % | 0.06113 % (slow_cold) | extracted core | met |
+| Charge-amplifier phase margin, sense | ≥ 55° | 90.1° (fast_hot cpar=2p) | extracted core | met |
+| Resolution in 1 kHz | ≤ 0.5 fF | 0.06301 fF (fast_hot) | model | met |
+| Supply current | ≤ 1.5 mA | 0.6175 mA (tt) | extracted core | met |
+| Nonlinearity at x, ±50 fF (stretch) | ≤ 0.2 % | 0.001732 % (fast_hot) | extracted core | stretch, met |
+| Resolution in 1 kHz (stretch) | ≤ 0.2 fF | 0.06301 fF (fast_hot) | model | stretch, met |
+| Charge-amplifier phase margin, reset | ≥ 45° | 87° (fast_hot cpar=2p) | extracted core | met |
+| Charge-amplifier CM loop margin | ≥ 45° | 88.79° (fast_hot) | extracted core | met |
+| CDS loop margin, amplifying | ≥ 55° | 80.94° (fast_hot) | extracted core | met |
+| CDS loop margin, clamped | ≥ 45° | 79.55° (fast_hot) | extracted core | met |
+| CDS CM loop margin | ≥ 45° | 87.03° (slow_cold) | extracted core | met |
+| Integrator CM loop margin | ≥ 45° | 71.02° (slow_cold) | schematic | met |
+| Model against transistor sensitivity | ≤ 2 % | 0.1613 % (fast_hot) | model | met |
 | Logic bench failures | ≤ 0 checks | 0 checks (tt) | RTL | met |
 | Unknown outputs after reset | ≤ 0 outputs | 0 outputs (tt) | RTL | met |
 | Logic setup slack | ≥ 0 ns | 19.65 ns (tt) | routed netlist | met |
 | Logic hold slack | ≥ 0 ns | 0.1606 ns (tt) | routed netlist | met |
 | Logic routing violations | ≤ 0 violations | 0 violations (tt) | routed netlist | met |
-| DAC up/down step match (own row) | ≤ 0.05 % | 0.03674 % (slow_cold) | schematic | met |
-| DAC sweep ratio, nominal (own row) | −3 to 3 % | −0.2818 % (fast_hot) to 0.7402 % (slow_cold) | schematic | met |
-| DAC sweep ratio, mean ± 3σ (own row) | −3 to 3 % | −1.79 to 1.858 % (tt, 3σ of 10 samples) | schematic | met |
-| Comparator decision at 1 mV (own row) | ≤ 20 ns | 5.719 ns (slow_cold) | schematic | met |
-| Leak across the integrator (own row) | ≥ 4 GΩ | 7.034 GΩ (slow_cold) | schematic | met |
-| OTA DC gain (own row) | ≥ 70 dB | 74.24 dB (fast_hot) | schematic | met |
-| OTA unity-gain frequency, 2 pF (own row) | ≥ 50 MHz | 53.19 MHz (fast_hot) | schematic | met |
-| Phase gaps at the switch gates (own row) | ≥ 2 ns | 2.68 ns (fast_hot) | schematic | met |
-| CMFB refresh phase separation (own row) | ≥ 2 ns | 3.01 ns (fast_hot) | schematic | met |
+| DAC up/down step match (own row) | ≤ 0.05 % | 0.02475 % (slow_cold) | schematic | met |
+| DAC sweep ratio, nominal (own row) | −3 to 3 % | −0.2956 % (fast_hot) to 0.5123 % (slow_cold) | schematic | met |
+| DAC sweep ratio, mean ± 3σ (own row) | −3 to 3 % | −2.309 to 1.496 % (tt, 3σ of 10 samples) | schematic | met |
+| Comparator decision at 1 mV (own row) | ≤ 20 ns | 5.957 ns (slow_cold) | schematic | met |
+| Leak across the integrator (own row) | ≥ 4 GΩ | 9.511 GΩ (fast_hot) | schematic | met |
+| OTA DC gain (own row) | ≥ 70 dB | 73.97 dB (fast_hot) | schematic | met |
+| OTA unity-gain frequency, 2 pF (own row) | ≥ 50 MHz | 53.75 MHz (fast_hot) | schematic | met |
+| Phase gaps at the switch gates (own row) | ≥ 2 ns | 2.65 ns (fast_hot) | schematic | met |
+| CMFB refresh phase separation (own row) | ≥ 2 ns | 2.71 ns (fast_hot) | schematic | met |
+| BITS against the decision, every cycle (own row) | ≥ 1 | 1 (tt) | schematic | met |
 | VCM (own row) | 0.99 to 1.21 V | 1.012 V (fast_hot) to 1.197 V (slow_cold) | schematic | met |
-| Charge-amplifier loop crossover (own row) | ≥ 3.2 MHz | 4.077 MHz (fast_hot cpar=5p) | extracted core | met |
-| Input CM change, clamp opening to x (own row) | ≤ 3 mV | 2.792 mV (fast_hot) | extracted core | met |
-| x move after a 10 mV VDDA step (own row) | ≤ 0.01 fF | 0.03822 fF (slow_cold) | extracted core | unmet, pending |
-| Loop nonlinearity, ±50 fF in 1 kHz (own row) | ≤ 0.15 % | 0.1032 % (tt) | model | met |
+| Charge-amplifier loop crossover (own row) | ≥ 3.2 MHz | 4.089 MHz (fast_hot cpar=5p) | extracted core | met |
+| Input CM change, clamp opening to x (own row) | ≤ 3 mV | 1.657 mV (fast_hot) | extracted core | met |
+| x move after a 10 mV VDDA step (own row) | ≤ 0.01 fF | 7.853e-05 fF (slow_cold) | extracted core | met |
+| Loop nonlinearity, ±50 fF in 1 kHz (own row) | ≤ 0.15 % | 0.1283 % (fast_hot) | model | met |
 
 <!-- end generated: results -->
 
 The drawn core alone is judged by `signoff run signoff/charge_amp.toml`, which checks DRC, LVS and its phase
 margin at every corner, and the datasheet gives its verdict in the same run. The logic's own VDDD current, which
-the function deck no longer holds because the logic runs as RTL there, is 0.61 µA at tt in the phases bench
-on the routed netlist (CI run of 240e08c), against a supply current of about 0.62 mA.
+the function deck does not hold because the logic runs as RTL there, is 0.72 µA at tt in the phases bench on the
+routed netlist (CI run of 381007d), against a supply current of about 0.62 mA.
 
 The rows and parts still open are listed in signoff/pending, which CI prints, and in the datasheet. The crossings
 (`make crossings` on commit 8371b7f, schematic, Gear integration), the mismatch set (`make mc` on commit 05f402b,
@@ -113,7 +114,7 @@ circuits/phases.spice, and `make view` copies it there. `.ci/run` installs what 
 signoff's values.csv and report.json of a sign-off run, the values.csv of `make mc` and the model's replay. It
 also sweeps the charge-amplifier loop from 1 to 6 pF of parasitic capacitance for the phase-margin plot. Missing
 results are built first (`make signoff`, `make mc`, `make model`), which takes long from a clean clone (the
-whole CI run took 19.0 minutes on 8 cores for commit 240e08c). Results that exist can be named instead, for
+whole CI run took 15.3 minutes on 8 cores for commit 381007d). Results that exist can be named instead, for
 example:
 
 ```
@@ -146,7 +147,7 @@ The top level `letra` (circuits/letra.spice) has these ports.
 
 BITS is registered on the rising edge of the first delay-line tap (A1), not on CLK itself. It takes the decision of
 the phase B before, and stays 0 while RST_N is low. On the routed logic BITS changes 0.44 to 1.06 ns after CLK
-rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench, flow netlist, three corners).
+rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench on the flow netlist, CI run of 381007d).
 
 ## 4. Contents
 

@@ -99,9 +99,9 @@ def sensor_runs(log, bench="function"):
     return runs
 
 
-def sensor_rows(values_csv, row):
-    """{(corner, C+ - C- in fF): value} of one row swept over cdiff in a signoff values.csv."""
-    found = {}
+def sensor_rows(values_csv, row, unit=None):
+    """{(corner, C+ - C- in fF): value} of one row swept over cdiff in a signoff values.csv, in unit if given."""
+    found, units = {}, set()
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
             if record["row"] != row:
@@ -113,6 +113,9 @@ def sensor_rows(values_csv, row):
             if key in found:
                 raise MeasureError(f"{values_csv}: {row} holds {key[0]} cdiff={match[1]}f twice")
             found[key] = float(record["value"])
+            units.add(record["unit"])
+    if unit is not None and units - {unit}:
+        raise MeasureError(f"{values_csv}: {row} needs values in {unit}, found units {sorted(units)}")
     return found
 
 
@@ -125,7 +128,7 @@ def extracted_cells(config):
 def corner_points(values_csv, log, corners, points):
     """Per corner, the (C+ - C-, level in fF, level in mV, start-up cycles) of every run that gave a level,
     and the (corner, C+ - C-, cause) of every run that did not."""
-    levels = sensor_rows(values_csv, "function")
+    levels = sensor_rows(values_csv, "function", "fF")
     startup = sensor_rows(values_csv, "startup")
     runs = sensor_runs(log)
     found, failed = {corner: [] for corner in corners}, []
@@ -222,25 +225,14 @@ def write_mc(values_csv, out, rows=("offset", "dac_sweep_mismatch")):
 
 
 def levels(values_csv, row="function"):
-    """{C+ - C- in fF: level in fF} of a row swept over cdiff in a signoff values.csv."""
-    found, units = {}, set()
-    with open(values_csv, newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] != row:
-                continue
-            match = SENSOR.search(record["where"])
-            if not match:
-                raise MeasureError(f"{values_csv}: {row} at '{record['where']}' names no cdiff in fF")
-            cdiff = float(match[1])
-            if cdiff in found:
-                raise MeasureError(f"{values_csv}: {row} holds cdiff={match[1]}f twice")
-            found[cdiff] = float(record["value"])
-            units.add(record["unit"])
+    """{C+ - C- in fF: level in fF} of a row swept over cdiff at one corner in a signoff values.csv."""
+    found = sensor_rows(values_csv, row, "fF")
     if not found:
         raise MeasureError(f"{values_csv}: no level of row {row}")
-    if units != {"fF"}:
-        raise MeasureError(f"{values_csv}: {row} needs levels in fF, found units {sorted(units)}")
-    return found
+    corners = {corner for corner, _ in found}
+    if len(corners) != 1:
+        raise MeasureError(f"{values_csv}: {row} holds levels at {len(corners)} corners, one expected")
+    return {cdiff: value for (_, cdiff), value in found.items()}
 
 
 def write_linearity(values_csv, out, points):

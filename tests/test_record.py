@@ -211,3 +211,10 @@ def test_corners_record_of_runs_that_all_ended(tmp_path, config):
     text = out.read_text()
     assert "Every one of the 5 runs reached its end and gave a level." in text
     assert "1. tt\n=====" in text and "failed" not in text
+
+
+def test_linearity_refuses_levels_of_two_corners(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(LINEARITY + "function,fast_hot cdiff=1.2f,1.2,fF,schematic\n")
+    with pytest.raises(MeasureError, match="2 corners"):
+        record.levels(values)

@@ -55,7 +55,8 @@ The top level ``letra`` has the pins below.
    * - VDDD
      - supply
      - 1.2 V
-     - Phase generator supply 1.08 to 1.32 V
+     - Phase generator supply 1.08 to 1.32 V, which must be up before VDDA and VS rise. While
+       VDDA is up without VDDD, the sensor drive loads VS.
    * - CLK
      - in
      - VDDD
@@ -90,8 +91,13 @@ The top level ``letra`` has the pins below.
      - Bitstream, one decision per cycle, registered at A1 (see below)
 
 BITS is registered on the rising edge of the first delay-line tap (A1), not on CLK itself. It takes the decision of
-the phase B before, and stays 0 while RST_N is low. On the routed logic BITS changes 0.44 to 1.06 ns after CLK
-rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench on the flow netlist, CI run of 381007d).
+the phase B before, and stays 0 while RST_N is low. With 1 ns CLK edges, BITS changes 0.44 to 1.06 ns after CLK
+rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench on the flow netlist, CI run of 381007d). A faster CLK
+edge moves BITS earlier.
+
+The top level instantiates the logic as phase_logic, which a simulation supplies. The testbenches co-simulate
+its RTL through the include in benches/ (phase_logic.inc), because the routed netlist on transistors (phases)
+stops ngspice's transient with 'timestep too small' at logic edges in whole-converter runs.
 
 3. Operating conditions
 =======================

@@ -194,6 +194,12 @@ review. The findings below are faults in what was built, not in the plan.
        deck. The stop itself could not be brought back for a test (design failure 2.19).
      - make corners, 15 runs (five values off the DAC-step lattice, three corners) in doc/corners.rst; function,
        frontend, parasitic, supply_step and offset benches without the shunt
+   * - S7
+     - The datasheet named no logic view for top-level simulation and no order of VDDD against VDDA, and gave
+       BITS timing without the 1 ns CLK edges it holds for.
+     - misleads a user
+     - Pins sections state all three.
+     - not tested (documents)
 
 5. Review of the changes after sign-off
 =======================================

@@ -132,22 +132,27 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 
 The top level `letra` (circuits/letra.spice) has these ports.
 
-| Port         | Direction | Domain | Description                                                     |
-|--------------|-----------|--------|-----------------------------------------------------------------|
-| VDDA, VSS    | supply    | 3.3 V  | Analog supply 3.0 to 3.6 V, common ground                       |
-| VDDD         | supply    | 1.2 V  | Phase generator supply 1.08 to 1.32 V                           |
-| CLK          | in        | VDDD   | 1 MHz, 50 % duty, high is the reset phase A                     |
-| RST_N        | in        | VDDD   | Low for at least 5 µs after the supplies settle                 |
-| IBIAS        | in        | VDDA   | 10 µA sourced into a diode-connected NMOS                       |
-| VS           | in        | VDDA   | Stimulus level, 1.5 V; must not rise ahead of VDDA              |
-| SDRV         | out       | VDDA   | Sensor common electrode, switched between VSS and VS            |
-| SP, SN       | inout     | VDDA   | Sensor plates C+ and C−, charge-amplifier virtual grounds       |
-| AOUTP, AOUTN | out       | VDDA   | Integrator nodes, analog level; at most 2 pF of capacitive load |
-| BITS         | out       | VDDD   | Bitstream, one decision per cycle, registered at A1 (below)     |
+| Port         | Direction | Domain | Description                                                                                                                          |
+|--------------|-----------|--------|--------------------------------------------------------------------------------------------------------------------------------------|
+| VDDA, VSS    | supply    | 3.3 V  | Analog supply 3.0 to 3.6 V, common ground                                                                                            |
+| VDDD         | supply    | 1.2 V  | Phase generator supply 1.08 to 1.32 V; must be up before VDDA and VS rise (while VDDA is up without VDDD, the sensor drive loads VS) |
+| CLK          | in        | VDDD   | 1 MHz, 50 % duty, high is the reset phase A                                                                                          |
+| RST_N        | in        | VDDD   | Low for at least 5 µs after the supplies settle                                                                                      |
+| IBIAS        | in        | VDDA   | 10 µA sourced into a diode-connected NMOS                                                                                            |
+| VS           | in        | VDDA   | Stimulus level, 1.5 V; must not rise ahead of VDDA                                                                                   |
+| SDRV         | out       | VDDA   | Sensor common electrode, switched between VSS and VS                                                                                 |
+| SP, SN       | inout     | VDDA   | Sensor plates C+ and C−, charge-amplifier virtual grounds                                                                            |
+| AOUTP, AOUTN | out       | VDDA   | Integrator nodes, analog level; at most 2 pF of capacitive load                                                                      |
+| BITS         | out       | VDDD   | Bitstream, one decision per cycle, registered at A1 (below)                                                                          |
 
 BITS is registered on the rising edge of the first delay-line tap (A1), not on CLK itself. It takes the decision of
-the phase B before, and stays 0 while RST_N is low. On the routed logic BITS changes 0.44 to 1.06 ns after CLK
-rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench on the flow netlist, CI run of 381007d).
+the phase B before, and stays 0 while RST_N is low. With 1 ns CLK edges, BITS changes 0.44 to 1.06 ns after CLK
+rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench on the flow netlist, CI run of 381007d). A faster CLK
+edge moves BITS earlier.
+
+The top level instantiates the logic as phase_logic, which a simulation supplies. The testbenches co-simulate
+its RTL through the include in benches/ (phase_logic.inc), because the routed netlist on transistors (phases)
+stops ngspice's transient with 'timestep too small' at logic edges in whole-converter runs.
 
 ## 4. Contents
 

@@ -8,9 +8,8 @@
 xbias   VDDA VSS IBIAS VCM IBCA IBCDS IBCMP IBINT IBDAC           bias
 
 * phase generator at VDDD
-* phase_logic is supplied by the deck. The testbenches co-simulate its RTL
-* (benches/phase_logic.inc), because the routed netlist stops the transient
-* at logic edges. The delay line's taps are its clocks.
+* phase_logic is supplied by the deck (the RTL in benches/phase_logic.inc).
+* The delay line's taps are its clocks.
 xdelay  VDDD VSS CLK D1 D2 D3 D4                                  delay_line
 xlogic  VDDD VSS D1 D2 D3 D4 RST_N DECL BITS RSTL CLPL STML SMPL HLDL RFSL INITL phase_logic
 

@@ -151,8 +151,8 @@ rises, A1 coming 0.14 to 0.35 ns after CLK (phases bench on the flow netlist, CI
 edge moves BITS earlier.
 
 The top level instantiates the logic as phase_logic, which a simulation supplies. The testbenches co-simulate
-its RTL through the include in benches/ (phase_logic.inc), because the routed netlist on transistors (phases)
-stops ngspice's transient with 'timestep too small' at logic edges in whole-converter runs.
+its RTL through benches/phase_logic.inc, because the routed netlist on transistors (phases) stops ngspice's
+transient with 'timestep too small' at logic edges in whole-converter runs.
 
 ## 4. Contents
 

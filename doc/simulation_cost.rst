@@ -247,6 +247,8 @@ closed). The front-end points of the model bench are counted under model, with i
 The function deck at tt took 621 s for its 84 µs and 48,946 time points in this run (12.7 ms a point), so at most
 8.1 s a cycle even with the supply ramp and the reset counted in its 77 cycles. The CI run of commit 96f1c2d, which
 differs from 381007d only in the record code and the documents, took 15.3 minutes and 88.7 CPU-minutes with the
-same verdicts, and its function deck at tt 629 s for the same 48,946 time points, at most 8.2 s a cycle. The flow itself (`make logic`) and
-the faults come on top of the benches. On a machine of 2 cores the same work would take about 45 minutes of wall
-time, inside CI's limit of 120 minutes.
+same verdicts, and its function deck at tt 629 s for the same 48,946 time points, at most 8.2 s a cycle. The CI
+run of commit b804045, which differs from 96f1c2d only in the documents and a comment of the top level, took 14.3
+minutes and 82.3 CPU-minutes with the same verdicts, and its function deck at tt 555 s for the same 48,946 time
+points, at most 7.2 s a cycle. The flow itself (`make logic`) and the faults come on top of the benches. On a
+machine of 2 cores the same work would take about 45 minutes of wall time, inside CI's limit of 120 minutes.
